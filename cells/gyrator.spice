@@ -1,0 +1,20 @@
+* Alrif floating inductor, L = cl / Gm^2 between nodes a and b
+.subckt gyrator ap an bp bn t0 t1 t2 vcm vbn vbcn vbp vbcp vdd vss cl=6.438p cpar=0 cscale=1
+
+* SENSE CELLS
+* Gm (v(a) - v(b)) into the internal node x; b enters crossed.
+Xsense_a ap an xp xn vcm vbn vbcn vbp vbcp vdd vss gmcell
+Xsense_b bn bp xp xn vcm vbn vbcn vbp vbcp vdd vss gmcell
+
+* RETURN CELLS
+* -Gm v(x) into a, +Gm v(x) into b.
+Xreturn_a xn xp ap an vcm vbn vbcn vbp vbcp vdd vss gmcell
+Xreturn_b xp xn bp bn vcm vbn vbcn vbp vbcp vdd vss gmcell
+
+* INDUCTOR CAPACITANCE
+Xbank xp xn t0 t1 t2 vss capbank cnode={cl} cpar={cpar} cscale={cscale}
+
+* WIRE LOADS
+Xwxp xp vss cparasitic c=15f ; four cells and the bank
+Xwxn xn vss cparasitic c=15f
+.ends gyrator

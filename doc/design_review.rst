@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reading and hand calculation
+only. Each row below is a case that breaks the plan as first written, the fix that
+went into the design, and the run that covers it. Rows DR-1 to DR-9 come from the
+first review; rows R2-1 to R2-5 from a second reading of the plan and the
+specification. No limit of the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 34 30 20
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - DR-1
+     - serious
+     - At ss_cold with the input common mode 0.2 V below vcm, the input tails drop
+       to about 50 mV of Vds, go into triode, and the gain moves by several dB.
+     - The input common-mode range is vcm +/- 0.1 V. Tails are sized for Vdsat +
+       0.15 V at vcm - 0.1 V with the signal peak.
+     - Project rows ``function_cm_range`` and ``fc_trimmed_cm_range``,
+       ``dc_gain_cm_range`` (deck parameter ``dcm`` at -0.1 and +0.1 V), every corner.
+   * - DR-2
+     - serious
+     - vcm taken from a diode stack fed by a current source is set by two
+       current sources in series, so it wanders to about 2.0 V or starves the tails,
+       and moves 0.15 V over the supply range.
+     - vcm is the Vgs of a replica input device plus Ib Rcm across an rppd
+       resistor carrying the constant-gm current.
+     - Project rows ``vcm`` and ``tail_headroom`` of the bias bench, every corner.
+   * - DR-3
+     - serious
+     - Node n1 carries four cell outputs, each with its own CMFB, so its common-mode
+       loop gain is four times that of one cell. Breaking one cell's loop reads a
+       good margin while the node has about 31 degrees.
+     - The cmfb_loop bench breaks the CMFB sense of every cell on a node with one
+       probe, runs every node at code 0, and reports the worst.
+     - Locked row ``cmfb_stability``, every corner.
+   * - DR-4
+     - serious
+     - The control asserts ready 1024 cycles after a trim load with en low, or while
+       VDD is still ramping.
+     - bias_ok comes from the bias generator through the VDD to VDDD level shifter.
+       The settle counter is held while en or bias_ok is low.
+     - The startup bench (VDD after en) under ``bias_startup``. The logic bench is
+       not built yet and is listed as pending.
+   * - DR-5
+     - serious
+     - At ss_hot, a part whose untrimmed corner lies on the boundary between codes
+       0 and 1 drifts to 1.842 MHz after trim, against 1.84 MHz.
+     - Degeneration and bias resistors are rppd with about 7% rhigh in series, so
+       Gm is flat over temperature to first order.
+     - Project row ``fc_trim_boundary`` (ac_trim at ss_hot with the fixed
+       capacitance scaled onto the code 0/1 boundary) and ``fc_trimmed``.
+   * - DR-6
+     - minor
+     - A cell gain of 48 dB costs 0.21 dB of DC gain in the ladder.
+     - Gm Rout of at least 400 at ss_hot.
+     - Project row ``gm_rout`` of the gmcell bench, and ``dc_gain``.
+   * - DR-7
+     - minor
+     - A Gm sigma of 1% per cell gives 0.15 dB of gain sigma at 1 MHz, because a
+       mismatched sense or return pair acts as a transformer inside the ladder.
+     - sigma(Gm) of at most 0.7% by the sizes of the pair, tails and Rs.
+     - Locked row ``gain_sigma_1mhz``, 30 samples.
+   * - DR-8
+     - minor
+     - A 300 mVpp tone near the corner puts 0.29 V peak on n1 while the tail is
+       at 0.65 of its typical value at ss_cold.
+     - Tail of 38 uA at tt and a linear range of 0.3 V peak.
+     - Locked row ``thd_200k``, every corner.
+   * - DR-9
+     - minor
+     - ac_trim with a search at every corner and 30 samples needs 100 to 150
+       CPU-minutes.
+     - One ngspice run per corner or sample sweeps all eight codes, and signoff
+       runs the samples in parallel.
+     - The wall time printed by .ci/run.
+   * - R2-1
+     - serious
+     - The psrr bench runs on a matched netlist. If the internal common mode
+       follows vdd one for one, 2% asymmetry between the halves gives -34 dB.
+     - The vdd-to-common-mode gain is printed and budgeted, and psrr runs with
+       mismatch samples.
+     - Project rows ``psrr_mismatch`` (10 fixed-seed samples, each held to 40 dB)
+       and ``cm_gain_1mhz``.
+   * - R2-2
+     - serious
+     - Headroom is designed at ss_hot, but ss transistors with bcs resistors at
+       3.0 V and 125 C have every overdrive 22% larger, and the buffer's current
+       source leaves saturation.
+     - The cell stack, vcm and the followers are sized at that crossing too.
+     - Listed as open in signoff/pending until the crossing has a corner of its own.
+   * - R2-3
+     - serious
+     - The level shifters are never run with VDD at 3.6 V and VDDD at 1.08 V, where
+       the PMOS that the NMOS pull-down must overpower is 1.6 times stronger.
+     - The shifters are sized for that case.
+     - Project rows of the levelshift bench at ss_cold with VDD 3.6 V and VDDD 1.08 V.
+   * - R2-4
+     - serious
+     - Code 7 gives exactly -24.2% with no room for the stray capacitance of the
+       switched-off bit 2.
+     - The unit step is 0.082 of the node capacitance and the fixed part 0.754.
+     - Project rows ``trim_range_up`` and ``trim_range_down`` (codes 0 and 7
+       against code 3), every corner.
+   * - R2-5
+     - minor
+     - A signed model error passes ``model_fc`` however low the model's corner is.
+     - fc_err_pct is the absolute value of the relative error.
+     - The model is not built yet and is listed as pending with this rule.
