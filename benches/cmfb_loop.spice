@@ -1,4 +1,6 @@
 Alrif common-mode loop of every ladder node, every CMFB on the node closed, code 0
+.include cells/ota.spice
+.include cells/cmfb.spice
 .include benches/fixture.spice
 .param inj1=0 inj2=0 inj3=0 inj4=0 inj5=0
 

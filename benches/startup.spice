@@ -45,6 +45,10 @@ let settle_late = (vecmax(late) - 10.9u)*1e6
 let ok_late = v(bias_ok)[length(time)-1]
 let vcm_end = v(vcm)[length(time)-1]
 
+let settle_ramp = tran1.settle_ramp
+let settle_en = tran2.settle_en
+let ok_ramp = tran1.ok_ramp
+let ok_en = tran2.ok_en
 let settle = settle_ramp
 if settle_en > settle
   let settle = settle_en
