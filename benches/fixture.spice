@@ -26,10 +26,11 @@ Rtrim2 trim2_source trim2 1k
 Cok bias_ok vss 10f
 
 * SIGNAL SOURCE
+* amp is the differential peak-to-peak amplitude, acin the differential AC.
 * The driver takes its common mode from the vcm pin, as the sensing stage would.
 Ecm cm vss vcm vss 1
 Vdcm cmd cm dc {dcm}
-Vsp sp cmd dc 0 ac {acin/2} sin(0 {amp/2} {freq})
+Vsp sp cmd dc 0 ac {acin/2} sin(0 {amp/4} {freq})
 Esn sn cmd cmd sp 1
 Rsp sp inp {rsource}
 Rsn sn inn {rsource}

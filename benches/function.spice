@@ -6,7 +6,7 @@ Alrif function: gain of a 200 kHz tone from power-up
 .option method=gear reltol=1e-4
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture amp=0.2 freq=200k dcm={dcm}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

@@ -1,8 +1,9 @@
 * Alrif node capacitor bank
-.subckt capbank p m t0 t1 t2 vss cnode=4p cpar=0 cscale=1
+.subckt capbank p m t0 t1 t2 vss cnode=4p cpar=0 cscale=1 ccm=0.3p
 * cnode: differential node capacitance at code 3, parasitics included
 * cpar: differential parasitics of the node outside this bank
-.param chalf = {cscale*(0.754*cnode - cpar)/2}
+* ccm: capacitance from each side to vss, for the common-mode loops
+.param chalf = {cscale*(0.754*cnode - cpar - ccm/2)/2}
 .param cunit = {2*0.082*cnode}
 .param sidehalf = {sqrt(chalf/1.5e-3)}
 .param sideunit = {sqrt(cunit/1.5e-3)}
@@ -11,6 +12,12 @@
 * Two antiparallel halves, so both plates load both sides equally.
 XCf1 p m cap_cmim w={sidehalf} l={sidehalf}
 XCf2 m p cap_cmim w={sidehalf} l={sidehalf}
+
+* COMMON-MODE CAPACITANCE
+* Holds the CMFB crossover of a node down at code 0, where every unit is off
+* and only wiring loads the common mode.
+XCcp p vss cap_cmim w={sqrt(ccm/1.5e-3)} l={sqrt(ccm/1.5e-3)}
+XCcm m vss cap_cmim w={sqrt(ccm/1.5e-3)} l={sqrt(ccm/1.5e-3)}
 
 * BIT 0
 XCp0a p bp0a cap_cmim w={sideunit} l={sideunit} ; 0.164 cnode per side, 0.082 cnode differential

@@ -18,3 +18,25 @@ Failures met while the first circuit was brought up, with their cause and fix.
   worst is picked by the measurement script.
 - Vectors made with `let` in one transient plot are not visible after `reset` and
   the next `tran`. The startup bench names each by its plot (tran1, tran2).
+
+## Common-mode loops
+
+- At code 0 the cmfb_loop bench read 27 degrees at node n3 and 45 degrees at the
+  inductor nodes, against 66 degrees at n1. With every unit switched off, the
+  common mode of a node is loaded only by wiring and the cells' own drains, so the
+  CMFB crossed over at about 70 MHz among the mirror and cascode poles. Node n1
+  fared better because its termination cell closes a common-mode loop of its own.
+  Each bank now has 0.3 pF from each side to vss, taken off its fixed part, which
+  brings the crossover to about 20 MHz and the margin to about 78 degrees at tt.
+- Breaking the CMFB sense at n3 leaves a positive common-mode loop through the
+  inductor nodes (sense and return cells both invert the input common mode by a
+  few nS, and the open node has tens of megohms), so the loop gain reads -180
+  degrees at DC there. The closed loop is stable, and the margin is read at the
+  unity-gain crossing as usual.
+
+## Stimulus
+
+- The fixture first put amp/2 on each side of the source, which made the
+  differential amplitude twice what the bench asked for, so the first THD run was
+  made at 600 mVpp. Each side now carries amp/4, amp being the differential
+  peak-to-peak value.
