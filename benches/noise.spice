@@ -28,6 +28,10 @@ noise v(rideal) videal_in lin 3 0.9meg 1.1meg
 setplot noise3
 let nideal = onoise_spectrum[1]
 let ratio = (noise1.npoly^2/op1.rpoly)/(nideal^2/op1.rideal)
+let poly_density = noise1.npoly*1e9
+let poly_kohm = op1.rpoly/1e3
+echo "rppd_noise_nv = $&poly_density"
+echo "rppd_kohm = $&poly_kohm"
 echo "rppd_noise_ratio = $&ratio"
 
 noise v(outp,outn) v.xfixture.vsp dec 20 100 2meg

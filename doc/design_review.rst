@@ -78,7 +78,8 @@ specification. No limit of the specification was eased for any of them.
      - ac_trim with a search at every corner and 30 samples needs 100 to 150
        CPU-minutes.
      - One ngspice run per corner or sample sweeps all eight codes, and signoff
-       runs the samples in parallel.
+       runs the samples in parallel. This costs twice the AC runs of a 3-step
+       search and needs no second process with the same mismatch draw.
      - The wall time printed by .ci/run.
    * - R2-1
      - serious
@@ -86,21 +87,26 @@ specification. No limit of the specification was eased for any of them.
        follows vdd one for one, 2% asymmetry between the halves gives -34 dB.
      - The vdd-to-common-mode gain is printed and budgeted, and psrr runs with
        mismatch samples.
-     - Project rows ``psrr_mismatch`` (10 fixed-seed samples, each held to 40 dB)
-       and ``cm_gain_1mhz``.
+     - Project rows ``psrr_mismatch`` (10 fixed-seed samples at tt, each held to
+       40 dB) and ``cm_gain_1mhz`` (at most -6 dB, so that 2% asymmetry still
+       leaves 40 dB).
    * - R2-2
      - serious
      - Headroom is designed at ss_hot, but ss transistors with bcs resistors at
        3.0 V and 125 C have every overdrive 22% larger, and the buffer's current
        source leaves saturation.
      - The cell stack, vcm and the followers are sized at that crossing too.
-     - Listed as open in signoff/pending until the crossing has a corner of its own.
+     - The corner ``ss_hot_lowres`` (ss, bcs resistors and capacitors, 3.0 V,
+       125 C) in the sign-off configuration, where every row runs, among them
+       ``buffer_headroom``, ``tail_headroom``, ``function_corners`` and ``thd_200k``.
    * - R2-3
      - serious
      - The level shifters are never run with VDD at 3.6 V and VDDD at 1.08 V, where
        the PMOS that the NMOS pull-down must overpower is 1.6 times stronger.
-     - The shifters are sized for that case.
-     - Project rows of the levelshift bench at ss_cold with VDD 3.6 V and VDDD 1.08 V.
+     - The shifters are sized for that case. The four levelup instances are the
+       same cell, so one shifter toggled both ways stands for en and every trim bit.
+     - Project rows ``levelup_high_vdd_max``, ``levelup_low_vdd_max`` and
+       ``leveldown_high_vdd_max`` at ss_cold with VDD 3.6 V and VDDD 1.08 V.
    * - R2-4
      - serious
      - Code 7 gives exactly -24.2% with no room for the stray capacitance of the

@@ -40,3 +40,24 @@ Failures met while the first circuit was brought up, with their cause and fix.
   differential amplitude twice what the bench asked for, so the first THD run was
   made at 600 mVpp. Each side now carries amp/4, amp being the differential
   peak-to-peak value.
+
+## Convergence
+
+- At ss_cold the operating point of the whole filter took over three minutes of
+  gmin stepping. The bottom plates of switched-off capacitor units and the
+  level shifter's divider are held only by junction leakage, which is femtoamps
+  at -40 C. Every run now sets `rshunt=1e14` (10 fA per volt at every node). A
+  shunt of 1e12 was faster but upset the level shifter's divider, which carries
+  picoamps at ss_cold, and made levelup hold its output high with VDDD absent.
+
+## Open points of the first cut
+
+- The bias_ok trip point was estimated from the weak pull-up of the start-up
+  sense node at 0.24 (ss_hot) to 0.74 (ff_cold) of the bias current, not half.
+  bias_ok is correct in every state that the benches run.
+- vcm reaches 1.59 V at ss_hot_lowres, which leaves the buffer's current
+  sources about 0.48 V against the 0.45 V row.
+- The output common mode of a cell sits up to 27 mV above vcm (ss_cold). This is
+  the static error of the proportional CMFB.
+- levelup holds its output low without VDDD through a divider of six PMOS diodes,
+  which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
