@@ -4,7 +4,7 @@ BENCH   ?= function
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all function test bench signoff lock crossings
+.PHONY: all function test bench signoff lock
 
 all: function
 

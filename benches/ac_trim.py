@@ -25,8 +25,15 @@ CIRCUIT = """
 .include {root}/benches/fixture.spice
 .param code=3
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif cscale={cscale}
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} powered=1
 """
+
+OPERATING_POINT = """* Newton first; where it fails, a pseudo-transient with the supplies ramped
+* over 5 us in 10 ns steps (gear), as the chip powers up. gmin and source
+* stepping are skipped: they fail on this circuit. Each pass starts from
+* reset, because ngspice keeps the sources at the start of the ramp after a
+* pseudo-transient.
+optran 1 0 0 10n 20u 5u"""
 
 PASS = """alterparam code={code}
 reset
@@ -77,7 +84,9 @@ def write_deck(path, header, netlist, temp, vdd, vddd, dcm, cscale):
         search_header(header),
         f".include {netlist}",
         CIRCUIT.format(root=ROOT, cscale=cscale, dcm=dcm),
+        ".option method=gear",
         ".control",
+        OPERATING_POINT,
         *control,
         ".endc",
         ".end",

@@ -1,12 +1,15 @@
 * Alrif test fixture: supplies, control pins, signal source and ADC load
 .subckt fixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd vss
-+ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 tvdd=0 tvddd=0 ten=2u tramp=1u rsource=1k
++ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 tvdd=0 tvddd=0 ten=2u tramp=1u rsource=1k powered=0
 
 * SUPPLIES
 * dc values give the operating point of AC runs, the ramps give the transient.
-Vvdd vdd_source vss dc {vdd} ac {acvdd} pwl(0 0 {tvdd+1n} 0 {tvdd+tramp} {vdd})
+* powered=1 holds the supplies and en at their final values from time zero. AC
+* benches set it: when the DC operating point fails, ngspice falls back to a
+* transient operating point, which takes every source at time zero.
+Vvdd vdd_source vss dc {vdd} ac {acvdd} pwl(0 {powered*vdd} {tvdd+1n} {powered*vdd} {tvdd+tramp} {vdd})
 Rvdd vdd_source vdd 0.5
-Vvddd vddd_source vss dc {vddd} pwl(0 0 {tvddd+1n} 0 {tvddd+tramp} {vddd})
+Vvddd vddd_source vss dc {vddd} pwl(0 {powered*vddd} {tvddd+1n} {powered*vddd} {tvddd+tramp} {vddd})
 Rvddd vddd_source vddd 0.5
 
 * CONTROL PINS
@@ -14,7 +17,7 @@ Rvddd vddd_source vddd 0.5
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4)}
-Venable enable vss dc 1 pwl(0 0 {ten} 0 {ten+5n} 1)
+Venable enable vss dc 1 pwl(0 {powered} {ten} {powered} {ten+5n} 1)
 Ben en_source vss v = v(vddd_source)*v(enable)
 Ren en_source en 1k
 Btrim0 trim0_source vss v = v(vddd_source)*bit0

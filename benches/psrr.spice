@@ -2,12 +2,21 @@ Alrif rejection of 1 MHz ripple on vdd
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-.param dcm=0
+.param dcm=0 acvdd=1 acin=0
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acvdd=1 dcm={dcm}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acvdd={acvdd} acin={acin} dcm={dcm} powered=1
+
+.option method=gear
 
 .control
+* OPERATING POINT
+* Newton first; where it fails, a pseudo-transient with the supplies ramped over
+* 5 us in 10 ns steps (gear), as the chip powers up. gmin and source stepping are
+* skipped: they fail on this circuit. Each analysis starts from reset, because
+* ngspice keeps the sources at the start of the ramp after a pseudo-transient.
+optran 1 0 0 10n 20u 5u
+* RIPPLE ON VDD
 ac lin 1 1meg 1meg
 let differential = mag(v(outp) - v(outn))
 let common = mag((v(outp) + v(outn))/2)
@@ -15,5 +24,14 @@ let psrr = -20*log10(differential)
 let cmgain = 20*log10(common)
 echo "psrr_1mhz_db = $&psrr"
 echo "cm_gain_1mhz_db = $&cmgain"
+
+* SIGNAL GAIN AT THE SAME OPERATING POINT
+* A filter that is off rejects every ripple, so the signal path is measured too.
+alterparam acvdd=0
+alterparam acin=1
+reset
+ac lin 1 1meg 1meg
+let signal = 20*log10(mag(v(outp) - v(outn)))
+echo "signal_1mhz_db = $&signal"
 .endc
 .end

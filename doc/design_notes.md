@@ -50,6 +50,27 @@ Failures met while the first circuit was brought up, with their cause and fix.
   shunt of 1e12 was faster but upset the level shifter's divider, which carries
   picoamps at ss_cold, and made levelup hold its output high with VDDD absent.
 
+- At ss and 27 C the trim search found a dead filter at code 2 (gain -514 dB),
+  and the search stopped on a corner that was not a number. The DC operating
+  point had failed by gmin and source stepping, and ngspice fell back to a
+  transient operating point, which took the fixture's supply and en ramps at
+  time zero, 0 V, and returned the unpowered circuit. Holding the ramps at their
+  final values from time zero (`powered=1`) was not enough: the fallback then
+  started every node at 0 V under full supplies and stopped on a time step too
+  small. The AC benches (ac_trim, psrr, noise, cmfb_loop) now set `powered=1`
+  and `optran 1 0 0 10n 20u 5u`: Newton first, then a pseudo-transient with the
+  supplies ramped over 5 us in 10 ns gear steps, as the chip powers up. Because
+  a filter that is off rejects all ripple and makes no noise, the psrr and noise
+  benches also print the signal gain at 1 MHz at their own operating point,
+  under rows of their own.
+- That row caught the noise bench at -642 dB at tt on its first run. After a
+  pseudo-transient, ngspice kept the sources at the start of the ramp (0 V) for
+  the next analysis when that one converged by Newton without a reset, and the
+  current source of the rppd check read 0 A in the operating point. Every
+  analysis of the noise bench now starts from reset, and the rppd check takes
+  each resistance from the noise gain through its 1e12 ohm feed instead of a
+  current source.
+
 ## Open points of the first cut
 
 - The bias_ok trip point was estimated from the weak pull-up of the start-up
