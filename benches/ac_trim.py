@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
@@ -28,12 +29,11 @@ Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif cscale=
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} powered=1
 """
 
-OPERATING_POINT = """* Newton first; where it fails, a pseudo-transient with the supplies ramped
-* over 5 us in 10 ns steps (gear), as the chip powers up. gmin and source
-* stepping are skipped: they fail on this circuit. Each pass starts from
-* reset, because ngspice keeps the sources at the start of the ramp after a
-* pseudo-transient.
-optran 1 0 0 10n 20u 5u"""
+OPERATING_POINT = """* Newton, gmin stepping and source stepping first; where they fail, a
+* pseudo-transient with the supplies ramped over 5 us in 10 ns steps (gear),
+* as the chip powers up. Each pass starts from reset, because ngspice keeps
+* the sources at the start of the ramp after a pseudo-transient.
+optran 1 1 1 10n 20u 5u"""
 
 PASS = """alterparam code={code}
 reset
@@ -69,16 +69,7 @@ def search_header(text):
     return "\n".join(lines)
 
 
-def write_deck(path, header, netlist, temp, vdd, vddd, dcm, cscale):
-    same = (float(temp), float(vdd), float(vddd)) == (SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD)
-    control = []
-    for code in CODES:
-        control.append(PASS.format(code=code, temp="", sweep=SWEEP, name="search"))
-    if not same:
-        control.append(f"alterparam vdd={vdd}")
-        control.append(f"alterparam vddd={vddd}")
-        for code in CODES:
-            control.append(PASS.format(code=code, temp=f"option temp={temp}\n", sweep=SWEEP, name="corner"))
+def write_deck(path, header, netlist, dcm, cscale, passes):
     deck = [
         "* Alrif trim search and AC response",
         search_header(header),
@@ -87,12 +78,18 @@ def write_deck(path, header, netlist, temp, vdd, vddd, dcm, cscale):
         ".option method=gear",
         ".control",
         OPERATING_POINT,
-        *control,
+        *passes,
         ".endc",
         ".end",
     ]
     path.write_text("\n".join(deck) + "\n")
-    return same
+
+
+def run_deck(folder, name):
+    with open(folder / f"{name}.log", "w") as log:
+        run = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if run.returncode != 0:
+        raise SystemExit(f"ac_trim: ngspice failed with code {run.returncode}, see {folder / (name + '.log')}")
 
 
 def response(folder, name, code):
@@ -109,20 +106,37 @@ def main():
     vddd = environment("SIGNOFF_VDDD")
     dcm = float(os.environ.get("SIGNOFF_DCM") or 0)
     cscale = float(os.environ.get("SIGNOFF_CSCALE") or 1)
-
-    deck = folder / "ac_trim.spice"
-    same = write_deck(deck, header, netlist, temp, vdd, vddd, dcm, cscale)
-    with open(folder / "ac_trim.log", "w") as log:
-        run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if run.returncode != 0:
-        raise SystemExit(f"ac_trim: ngspice failed with code {run.returncode}, see {folder / 'ac_trim.log'}")
+    same = (float(temp), float(vdd), float(vddd)) == (SEARCH_TEMP, SEARCH_VDD, SEARCH_VDDD)
 
     # TRIM SEARCH AT 27 C AND 3.3 V
+    # Every code is simulated, so the monotonic check sees them all.
+    passes = [PASS.format(code=code, temp="", sweep=SWEEP, name="search") for code in CODES]
+    write_deck(folder / "ac_trim.spice", header, netlist, dcm, cscale, passes)
+    run_deck(folder, "ac_trim")
     search = {code: response(folder, "search", code) for code in CODES}
     code, corners = choose_code(lambda c: corner_hz(*search[c]), target=TARGET_HZ)
 
     # RESPONSE AT THE CORNER
-    at_corner = search if same else {c: response(folder, "corner", c) for c in CODES}
+    # Only the chosen code and codes 0, 3 and 7 are needed there. The second deck
+    # repeats the chosen code at 27 C first: the same corner shows that it drew
+    # the same mismatch as the search.
+    shown = sorted({0, 3, 7, code})
+    if same:
+        at_corner = search
+    else:
+        passes = [PASS.format(code=code, temp="", sweep=SWEEP, name="repeat")]
+        passes.append(f"alterparam vdd={vdd}")
+        passes.append(f"alterparam vddd={vddd}")
+        passes += [PASS.format(code=c, temp=f"option temp={temp}\n", sweep=SWEEP, name="corner") for c in shown]
+        write_deck(folder / "ac_corner.spice", header, netlist, dcm, cscale, passes)
+        run_deck(folder, "ac_corner")
+        repeat = corner_hz(*response(folder, "repeat", code))
+        if not math.isclose(repeat, corners[code], rel_tol=1e-6):
+            raise SystemExit(
+                f"ac_trim: code {code} gave {corners[code]:.7g} Hz in the search and {repeat:.7g} Hz "
+                "when repeated, so the two decks differ"
+            )
+        at_corner = {c: response(folder, "corner", c) for c in shown}
     freq, gain = at_corner[code]
     dc_gain = gain[0]
     fc = corner_hz(freq, gain)

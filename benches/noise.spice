@@ -20,11 +20,11 @@ Rideal_in rideal_in rideal 1e12
 
 .control
 * OPERATING POINT
-* Newton first; where it fails, a pseudo-transient with the supplies ramped over
-* 5 us in 10 ns steps (gear), as the chip powers up. gmin and source stepping are
-* skipped: they fail on this circuit. Each analysis starts from reset, because
-* ngspice keeps the sources at the start of the ramp after a pseudo-transient.
-optran 1 0 0 10n 20u 5u
+* Newton, gmin stepping and source stepping first; where they fail, a
+* pseudo-transient with the supplies ramped over 5 us in 10 ns steps (gear), as
+* the chip powers up. Each analysis starts from reset, because ngspice keeps the
+* sources at the start of the ramp after a pseudo-transient.
+optran 1 1 1 10n 20u 5u
 
 noise v(rpoly) vpoly_in lin 3 0.9meg 1.1meg
 setplot noise1

@@ -11,11 +11,11 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture a
 
 .control
 * OPERATING POINT
-* Newton first; where it fails, a pseudo-transient with the supplies ramped over
-* 5 us in 10 ns steps (gear), as the chip powers up. gmin and source stepping are
-* skipped: they fail on this circuit. Each analysis starts from reset, because
-* ngspice keeps the sources at the start of the ramp after a pseudo-transient.
-optran 1 0 0 10n 20u 5u
+* Newton, gmin stepping and source stepping first; where they fail, a
+* pseudo-transient with the supplies ramped over 5 us in 10 ns steps (gear), as
+* the chip powers up. Each analysis starts from reset, because ngspice keeps the
+* sources at the start of the ramp after a pseudo-transient.
+optran 1 1 1 10n 20u 5u
 * RIPPLE ON VDD
 ac lin 1 1meg 1meg
 let differential = mag(v(outp) - v(outn))

@@ -58,8 +58,10 @@ Failures met while the first circuit was brought up, with their cause and fix.
   final values from time zero (`powered=1`) was not enough: the fallback then
   started every node at 0 V under full supplies and stopped on a time step too
   small. The AC benches (ac_trim, psrr, noise, cmfb_loop) now set `powered=1`
-  and `optran 1 0 0 10n 20u 5u`: Newton first, then a pseudo-transient with the
-  supplies ramped over 5 us in 10 ns gear steps, as the chip powers up. Because
+  and `optran 1 1 1 10n 20u 5u`: Newton, gmin stepping and source stepping
+  first, then a pseudo-transient with the supplies ramped over 5 us in 10 ns
+  gear steps, as the chip powers up. Skipping gmin stepping (gminsteps=0) made
+  one AC pass at ss_cold take 215 s instead of 64 s, so it stays. Because
   a filter that is off rejects all ripple and makes no noise, the psrr and noise
   benches also print the signal gain at 1 MHz at their own operating point,
   under rows of their own.
@@ -70,6 +72,12 @@ Failures met while the first circuit was brought up, with their cause and fix.
   analysis of the noise bench now starts from reset, and the rppd check takes
   each resistance from the noise gain through its 1e12 ohm feed instead of a
   current source.
+- The ac_trim bench simulated all eight codes at the corner as well as at
+  27 C, and an ss_cold run took up to 15 minutes, which held CI over its 30
+  minutes. At the corner it now simulates only codes 0, 3, 7 and the chosen
+  one, in a second deck that first repeats the chosen code at 27 C and stops
+  if its corner differs from the search, so both decks are known to hold the
+  same mismatch.
 
 ## Open points of the first cut
 
