@@ -77,10 +77,12 @@ specification. No limit of the specification was eased for any of them.
      - minor
      - ac_trim with a search at every corner and 30 samples needs 100 to 150
        CPU-minutes.
-     - One ngspice run per corner or sample sweeps all eight codes, and signoff
-       runs the samples in parallel. This costs twice the AC runs of a 3-step
-       search and needs no second process with the same mismatch draw.
-     - The wall time printed by .ci/run.
+     - One ngspice run per corner or sample sweeps all eight codes at 27 C, and
+       signoff runs the samples in parallel. Away from 27 C and 3.3 V a second
+       run simulates only codes 0, 3, 7 and the chosen one, after repeating the
+       chosen code at 27 C to show that it drew the same mismatch.
+     - The wall time printed by .ci/run: 1488 s for the whole sign-off of
+       commit b5e27b8 on 8 cores.
    * - R2-1
      - serious
      - The psrr bench runs on a matched netlist. If the internal common mode
@@ -89,7 +91,8 @@ specification. No limit of the specification was eased for any of them.
        mismatch samples.
      - Project rows ``psrr_mismatch`` (10 fixed-seed samples at tt, each held to
        40 dB) and ``cm_gain_1mhz`` (at most -6 dB, so that 2% asymmetry still
-       leaves 40 dB).
+       leaves 40 dB). ``psrr_signal_path`` holds the signal gain at the psrr
+       bench's own operating point, so a filter that is off cannot pass.
    * - R2-2
      - serious
      - Headroom is designed at ss_hot, but ss transistors with bcs resistors at

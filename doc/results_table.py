@@ -30,10 +30,13 @@ def limit(spec):
 
 
 def status(spec, value, pending):
-    if spec.get("stretch"):
-        return "stretch, reported"
+    if "min" not in spec and "max" not in spec:
+        return "reported"
     low, high = spec.get("min", float("-inf")), spec.get("max", float("inf"))
-    if low <= value <= high:
+    met = low <= value <= high
+    if spec.get("stretch"):
+        return "met (stretch)" if met else "not met (stretch)"
+    if met:
         return "met"
     return "pending" if f"alrif:spec:{spec['name']}" in pending else "missed"
 
@@ -42,7 +45,11 @@ def main():
     values = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/signoff/alrif/spec/values.csv"
     run = sys.argv[2] if len(sys.argv) > 2 else "signoff run"
     specs = rows(ROOT / "signoff/alrif.toml")
-    pending = {line.split()[0] for line in (ROOT / "signoff/pending").read_text().splitlines() if line.strip()}
+    pending = {}
+    for line in (ROOT / "signoff/pending").read_text().splitlines():
+        if line.strip():
+            key, _, reason = line.partition(" ")
+            pending[key] = reason.strip()
     with open(values) as handle:
         records = list(csv.DictReader(handle))
     if not records:
@@ -57,6 +64,17 @@ def main():
         value = float(record["value"])
         print(f"| {record['row']} | {limit(spec)} | {record['where']} | {value:.4g} | {record['unit']} "
               f"| {status(spec, value, pending)} | {record['netlist']} | {run} |")
+
+    # Rows on the open list that the run gave no value for.
+    measured = {record["row"] for record in records}
+    for key, reason in pending.items():
+        name = key.removeprefix("alrif:spec:")
+        if name == key or name in measured:
+            continue
+        spec = specs.get(name)
+        if spec is None:
+            raise SystemExit(f"signoff/pending: row {name} is not in the configuration")
+        print(f"| {name} | {limit(spec)} | | no value | {spec.get('unit', '')} | pending: {reason} | | {run} |")
 
 
 if __name__ == "__main__":
