@@ -51,6 +51,8 @@ echo "rppd_noise_ratio = $&ratio"
 
 reset
 noise v(outp,outn) v.xfixture.vsp dec 20 100 2meg
+setplot noise5
+wrdata noise_density.txt onoise_spectrum
 setplot noise6
 let vn = onoise_total*1e6
 echo "vn_uvrms = $&vn"

@@ -9,10 +9,11 @@ Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture tvdd={tvdd} tvddd={tvddd} ten={ten} tramp={tramp}
 
 .control
-save v(outp) v(outn) v(bias_ok) v(vddd) v(vcm)
+save v(outp) v(outn) v(bias_ok) v(vddd) v(vcm) v(vdd)
 
 * SUPPLY RAMP WITH EN HIGH
 tran 20n 34u 0 20n
+wrdata startup_ramp.txt v(vdd) v(bias_ok) v(vcm) v(outp) v(outn)
 let cmdev = abs((v(outp) + v(outn))/2 - (v(outp)[length(time)-1] + v(outn)[length(time)-1])/2)
 let vddev = abs(v(outp) - v(outn) - v(outp)[length(time)-1] + v(outn)[length(time)-1])
 let okdev = v(bias_ok) lt 0.5*v(vddd)
