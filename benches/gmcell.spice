@@ -47,10 +47,24 @@ XRhigh highoutp highoutn 0 rppd w=1u l=77u b=0   $ 20 kohm, about 1/Gm
 Chighp highoutp 0 1p
 Chighn highoutn 0 1p
 
+* GM AT THE SIGNAL PEAK
+* 0.3 V peak differential at 200 kHz from 25 us, the largest swing that a cell
+* sees near the corner. The outputs are held at vcm through zero-volt sources,
+* so the fundamental of the output current over input is the large-signal Gm.
+Elarge cmlarge 0 vcm 0 1
+Vlargep largesp cmlarge sin(0 0.15 200k 25u)
+Elargen largesn cmlarge cmlarge largesp 1
+Rlargep largesp largep 10k
+Rlargen largesn largen 10k
+Xlarge largep largen largeoutp largeoutn vcm vbn vbcn vbp vbcp vdd 0 gmcell
+Vlargeoutp largeoutp cmlarge 0
+Vlargeoutn largeoutn cmlarge 0
+
 .option method=gear reltol=1e-4
 .control
 save vdd vcm outp outn inp inn vcell#branch v(xdut.xota.sp) v(xdut.xota.sn) lowp lown highp highn
 + v(xlow.xota.sp) v(xlow.xota.sn) v(xhigh.xota.sp) v(xhigh.xota.sn)
++ largep largen vlargeoutp#branch vlargeoutn#branch
 tran 20n 30u
 let icell = i(vcell)
 meas tran cell_a avg icell from=25u to=30u
@@ -80,6 +94,27 @@ meas tran low_cm_p avg v(lowp) from=25u to=30u >> measures.log
 meas tran low_cm_n avg v(lown) from=25u to=30u >> measures.log
 let input_cm_shift_v = (low_cm_p + low_cm_n)/2 - vcm_end
 print input_peak_v input_cm_shift_v
+
+* Fundamentals over the period from 25 us to 30 us; a measure that fails keeps
+* its old value, so each starts at 1e30.
+let large_i = (i(vlargeoutp) - i(vlargeoutn))/2
+let large_v = v(largep) - v(largen)
+let large_phase = 2*pi*200k*(time - 25u)
+let large_i_sin = large_i*sin(large_phase)
+let large_i_cos = large_i*cos(large_phase)
+let large_v_sin = large_v*sin(large_phase)
+let large_v_cos = large_v*cos(large_phase)
+foreach name i_sin i_cos v_sin v_cos
+  let $name = 1e30
+  meas tran $name integ large_$name from=25u to=30u >> measures.log
+end
+let found = (i_sin lt 1e29) and (i_cos lt 1e29) and (v_sin lt 1e29) and (v_cos lt 1e29)
+if found
+  let gm_peak_us = sqrt(i_sin^2 + i_cos^2)/sqrt(v_sin^2 + v_cos^2)*1e6
+  print gm_peak_us
+else
+  echo "error: the fundamentals of the large-signal Gm found no point"
+end
 
 * Gain with open outputs, then output resistance by current injection.
 ac lin 1 10 10

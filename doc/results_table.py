@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Print the README's results table (one line a row) or, with --full, every value of a signoff run's spec/values.csv."""
+"""Print the README's results table (one line a row), with --full every value of a signoff run's spec/values.csv,
+or with --datasheet the datasheet's electrical characteristics (least, typical and largest over the corners)."""
 import argparse
 import csv
 import math
@@ -44,10 +45,25 @@ def drawn_benches(config):
     return benches
 
 
+# Benches whose figures are the model's, alone or against the transistors.
+MODEL_BENCHES = {"model": "model and extracted gmcell", "logic_bench": "model and RTL", "logic_flow": "routed layout"}
+
+# Rows of the datasheet's electrical characteristics, in its order.
+DATASHEET = [
+    "fc_trimmed", "fc_untrimmed", "dc_gain", "atten_10mhz", "function_corners", "psrr_1mhz", "cm_gain_1mhz",
+    "thd_200k", "noise", "power", "vcm", "gm_range", "cell_current", "gm_rout", "buffer_bandwidth",
+    "trim_range_up", "trim_range_down", "cmfb_stability", "bias_startup", "bias_ok_rise_vdd", "bias_ok_fall_vdd",
+    "model_fc", "model_fc_code0", "model_fc_code7", "model_dc_gain",
+]
+
+
 def netlist(spec, record, drawn):
     # signoff marks a figure schematic while any block stays schematic, so the
     # drawn cell is named here from what the bench simulates.
-    if spec["figure"].split(".")[0] in drawn:
+    bench = spec["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return MODEL_BENCHES[bench]
+    if bench in drawn:
         return "extracted gmcell"
     return record["netlist"]
 
@@ -155,11 +171,83 @@ def summary_table(records, specs, pending, run, drawn):
         print(f"| {name} | {limit(spec)} | no value | | | pending: {reason} | | {run} |")
 
 
+def datasheet_table(records, specs, pending, run, drawn, corners):
+    """Least, typical (tt) and largest value of each row over the plain corners, without samples or swept parameters."""
+    print("| Parameter | Row | Min | Typ | Max | Unit | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for name in DATASHEET:
+        if name not in specs:
+            raise SystemExit(f"datasheet row {name} is not in the configuration")
+        group = [record for record in records if record["row"] == name and record["where"] in corners]
+        if not group:
+            if f"alrif:spec:{name}" in pending:
+                continue
+            raise SystemExit(f"row {name} has no value at a plain corner")
+        spec = specs[name]
+        values = [record["value"] for record in group]
+        typical = [record["value"] for record in group if record["where"] == "tt"]
+        typical = f"{typical[0]:.4g}" if typical else ""
+        unit = group[0]["unit"]
+        about = spec.get("about", name)
+        netlists = ", ".join(sorted({netlist(spec, record, drawn) for record in group}))
+        print(f"| {about} | {name} | {min(values):.4g} | {typical} | {max(values):.4g} | {unit} | {netlists} | {run} |")
+
+
+def trim_table(records, corners, run):
+    """Code chosen at each corner, with the corner before and after trim."""
+    found = {}
+    for record in records:
+        if record["where"] in corners and record["row"] in ("fc_untrimmed", "trim_code", "fc_trimmed"):
+            found.setdefault(record["where"], {})[record["row"]] = record["value"]
+    print("| Corner | Corner at code 3 (MHz) | Code | Trimmed corner (MHz) | Run |")
+    print("|---|---|---|---|---|")
+    for corner in sorted(found, key=lambda name: (name != "tt", name)):
+        values = found[corner]
+        missing = {"fc_untrimmed", "trim_code", "fc_trimmed"} - set(values)
+        if missing:
+            raise SystemExit(f"corner {corner} has no value for {', '.join(sorted(missing))}")
+        print(f"| {corner} | {values['fc_untrimmed']:.3f} | {values['trim_code']:.0f} | {values['fc_trimmed']:.3f} | {run} |")
+    if not found:
+        raise SystemExit("no trim values at a plain corner")
+
+
+def corner_table(records, corners, names, run):
+    """One line a corner, one column a row, at the plain corners."""
+    found = {}
+    for record in records:
+        if record["where"] in corners and record["row"] in names:
+            found.setdefault(record["where"], {})[record["row"]] = record
+    if not found:
+        raise SystemExit(f"no value of {', '.join(names)} at a plain corner")
+    units = {}
+    for values in found.values():
+        for name, record in values.items():
+            units[name] = f" ({record['unit']})" if record["unit"] else ""
+    print("| Corner | " + " | ".join(f"{name}{units.get(name, '')}" for name in names) + " | Run |")
+    print("|---" * (len(names) + 2) + "|")
+    for corner in sorted(found, key=lambda name: (name != "tt", name)):
+        missing = [name for name in names if name not in found[corner]]
+        if missing:
+            raise SystemExit(f"corner {corner} has no value for {', '.join(missing)}")
+        print(f"| {corner} | " + " | ".join(f"{found[corner][name]['value']:.4g}" for name in names) + f" | {run} |")
+
+
+def corner_names(config):
+    data = tomllib.loads(config.read_text())
+    names = set()
+    if "include" in data:
+        names |= corner_names(ROOT / data["include"])
+    return names | {corner["name"] for corner in data.get("corner", [])}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table of a signoff run")
     parser.add_argument("values", nargs="?", default=str(ROOT / "build/signoff/alrif/spec/values.csv"))
     parser.add_argument("run", nargs="?", default="signoff run")
     parser.add_argument("--full", action="store_true", help="every value, corner by corner")
+    parser.add_argument("--datasheet", action="store_true", help="least, typical and largest value over the corners")
+    parser.add_argument("--trim", action="store_true", help="code chosen at each corner")
+    parser.add_argument("--corners", metavar="ROWS", help="comma-separated rows, one line a corner")
     args = parser.parse_args(argv)
 
     specs = rows(ROOT / "signoff/alrif.toml")
@@ -169,7 +257,18 @@ def main(argv=None):
         if record["row"] not in specs:
             raise SystemExit(f"{args.values}: row {record['row']} is not in the configuration")
     drawn = drawn_benches(ROOT / "signoff/alrif.toml")
-    (full_table if args.full else summary_table)(records, specs, pending, args.run, drawn)
+    if args.corners:
+        names = args.corners.split(",")
+        unknown = [name for name in names if name not in specs]
+        if unknown:
+            raise SystemExit(f"row {', '.join(unknown)} is not in the configuration")
+        corner_table(records, corner_names(ROOT / "signoff/alrif.toml"), names, args.run)
+    elif args.trim:
+        trim_table(records, corner_names(ROOT / "signoff/alrif.toml"), args.run)
+    elif args.datasheet:
+        datasheet_table(records, specs, pending, args.run, drawn, corner_names(ROOT / "signoff/alrif.toml"))
+    else:
+        (full_table if args.full else summary_table)(records, specs, pending, args.run, drawn)
 
 
 if __name__ == "__main__":

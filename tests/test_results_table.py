@@ -1,3 +1,4 @@
+import importlib.util
 import subprocess
 import sys
 
@@ -69,3 +70,86 @@ def test_schematic_bench_keeps_its_netlist(cases, tmp_path):
     path.write_text("row,where,value,unit,netlist\nlevelup_high,tt,3.3,V,schematic\n")
     result = table(path, "test run")
     assert cells(result.stdout, "levelup_high")[6] == "schematic"
+
+
+# DATASHEET
+def datasheet_rows():
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.DATASHEET
+
+
+def write_values(path, extra, skip=()):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{name},tt,1.0,,schematic" for name in datasheet_rows() if name not in skip]
+    path.write_text("\n".join(lines + extra) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_spans_plain_corners(tmp_path, order):
+    extra = ["fc_trimmed,ss_hot,0.85,MHz,schematic", "fc_trimmed,ff_cold,1.1,MHz,schematic",
+             "fc_trimmed,tt sample 3,0.7,MHz,schematic", "fc_trimmed,ss_cold dcm=0.1,1.15,MHz,schematic"]
+    path = write_values(tmp_path / "values.csv", extra[::order])
+    result = table(path, "test run", "--datasheet")
+    assert result.returncode == 0, result.stderr
+    fc = [line for line in result.stdout.splitlines() if "| fc_trimmed |" in line][0]
+    assert [field.strip() for field in fc.strip("|").split("|")][1:5] == ["fc_trimmed", "0.85", "1", "1.1"]
+
+
+def test_datasheet_fails_on_a_row_without_corner_value(tmp_path):
+    path = write_values(tmp_path / "values.csv", ["fc_trimmed,tt sample 1,2.0,MHz,schematic"], skip={"fc_trimmed"})
+    result = table(path, "test run", "--datasheet")
+    assert result.returncode != 0
+    assert "fc_trimmed has no value at a plain corner" in result.stderr
+
+
+# TRIM TABLE
+def test_trim_table_reads_each_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(
+        "row,where,value,unit,netlist\n"
+        "fc_untrimmed,ss_hot,1.6,MHz,schematic\ntrim_code,ss_hot,1,,schematic\nfc_trimmed,ss_hot,1.95,MHz,schematic\n"
+        "trim_code,tt sample 2,4,,schematic\n"
+        "fc_untrimmed,tt,2.02,MHz,schematic\ntrim_code,tt,3,,schematic\nfc_trimmed,tt,2.02,MHz,schematic\n"
+    )
+    result = table(path, "test run", "--trim")
+    assert result.returncode == 0, result.stderr
+    lines = [line for line in result.stdout.splitlines() if line.startswith("| ") and "Corner" not in line]
+    assert [line.split("|")[1:5] for line in lines] == [
+        [" tt ", " 2.020 ", " 3 ", " 2.020 "],
+        [" ss_hot ", " 1.600 ", " 1 ", " 1.950 "],
+    ]
+
+
+def test_trim_table_fails_on_a_missing_figure(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nfc_untrimmed,ss_hot,1.6,MHz,schematic\n")
+    result = table(path, "test run", "--trim")
+    assert result.returncode != 0
+    assert "ss_hot has no value for fc_trimmed, trim_code" in result.stderr
+
+
+# CORNER TABLE
+def test_corner_table_columns(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(
+        "row,where,value,unit,netlist\n"
+        "bias_ok_fall_vdd,ss_cold,0.52,V,schematic\nbias_ok_rise_vdd,ss_cold,0.62,V,schematic\n"
+        "bias_ok_rise_vdd,tt,0.70,V,schematic\nbias_ok_fall_vdd,tt,0.63,V,schematic\n"
+    )
+    result = table(path, "test run", "--corners", "bias_ok_rise_vdd,bias_ok_fall_vdd")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0].startswith("| Corner | bias_ok_rise_vdd (V) | bias_ok_fall_vdd (V) |")
+    assert lines[2].split("|")[1:4] == [" tt ", " 0.7 ", " 0.63 "]
+    assert lines[3].split("|")[1:4] == [" ss_cold ", " 0.62 ", " 0.52 "]
+
+
+def test_corner_table_fails_on_a_missing_value(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nbias_ok_rise_vdd,tt,0.70,V,schematic\n")
+    result = table(path, "test run", "--corners", "bias_ok_rise_vdd,bias_ok_fall_vdd")
+    assert result.returncode != 0
+    assert "tt has no value for bias_ok_fall_vdd" in result.stderr
