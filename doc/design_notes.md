@@ -205,6 +205,19 @@ Failures met while the first circuit was brought up, with their cause and fix.
   to 0.74 of the bias current in the first cut, scales to about 0.16 to 0.49.
   That figure is scaled from the old estimate, not simulated.
 
+## bias_ok against VDD
+
+- The plan expected bias_ok to rise at about 1.6 V. On a 1 ms ramp with en high
+  the supply-ramp bench sees it rise at 0.60 to 0.73 V and fall at 0.53 to
+  0.66 V (tt, ss_cold, ss_hot, ff_cold, ss_hot_lowres), and a dip to 2.5 V
+  leaves it high at every corner. The start-up comparator weighs a vbn copy
+  against a pull-up that also weakens with VDD, so it passes as soon as the
+  constant-gm loop runs at all, not when the filter has its headroom.
+- We kept the comparator, because bias_ok is meant to say that the bias runs.
+  The datasheet requires en_req to be held low by the chip's supply
+  supervisor until VDD is within 3.0 to 3.6 V. The rows bias_ok_rise_vdd and
+  bias_ok_fall_vdd hold only that bias_ok is high over the whole supply range.
+
 ## Open points of the first cut
 
 - vcm reaches 1.59 V at ss_hot_lowres against the 1.6 V row.
