@@ -1,0 +1,2 @@
+filler_placement $::env(ALRIF_FILLERS)
+check_placement
