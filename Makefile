@@ -16,7 +16,7 @@ function: extracted
 
 # Installs the packages that the tests import, as .ci/run does.
 test:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest klayout matplotlib
 	$(PYTHON) -m pytest -q tests
 
 # ONE BENCH AT ONE CORNER

@@ -37,7 +37,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture a
 OPERATING_POINT = "optran 0 1 1 10n 20u 5u"
 
 PASS = """alterparam code={code}
-reset
+reset{temp}
 {sweep}
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 wrdata {name}_{code}.txt gain"""
@@ -110,10 +110,13 @@ class Simulator:
             self.close()
             raise SystemExit(f"ac_trim: ngspice stopped with code {self.process.wait()}, see {self.folder / 'ac_trim.log'}")
 
-    def response(self, code, name, sweep=SWEEP):
+    def response(self, code, name, temp=None, sweep=SWEEP):
+        # reset reads the deck again, with its own .temp, so another
+        # temperature is set after it in every pass.
         path = self.folder / f"{name}_{code}.txt"
         path.unlink(missing_ok=True)
-        self.run(PASS.format(code=code, sweep=sweep, name=name))
+        temp = "" if temp is None else f"\noption temp={temp}"
+        self.run(PASS.format(code=code, temp=temp, sweep=sweep, name=name))
         data = read_wrdata(path, 2)
         return data[:, 0], data[:, 1]
 
@@ -177,8 +180,8 @@ def main():
         if same:
             at_corner = search
         else:
-            simulator.run(f"alterparam vdd={vdd}\nalterparam vddd={vddd}\noption temp={temp}")
-            at_corner = {c: simulator.response(c, "corner") for c in shown}
+            simulator.run(f"alterparam vdd={vdd}\nalterparam vddd={vddd}")
+            at_corner = {c: simulator.response(c, "corner", temp) for c in shown}
     finally:
         simulator.close()
 
