@@ -205,6 +205,24 @@ Failures met while the first circuit was brought up, with their cause and fix.
   to 0.74 of the bias current in the first cut, scales to about 0.16 to 0.49.
   That figure is scaled from the old estimate, not simulated.
 
+## Trim search temperature
+
+- Since the trim search drove one ngspice process, its passes at the corner ran
+  at 27 C. The corner's supplies were set with alterparam and its temperature
+  with `option temp`, but every pass starts with `reset`, which reads the deck
+  again with the search's `.temp 27`. The ngspice log said
+  `Doing analysis at TEMP = 27` after `option temp=125`, and the responses of
+  ss_cold and ss_hot were the same file. The datasheet's plot script found it,
+  because it checks the temperature of the last analysis against the corner.
+- The fix sets `option temp` after the reset of every pass at the corner. At
+  ss_hot the corner at code 3 went from 1.607 to 1.582 MHz and the trimmed
+  corner from 1.921 to 1.893 MHz, and the boundary case of fc_trim_boundary
+  from 1.897 to 1.865 MHz. The model bench, whose header keeps the corner's
+  own `.temp`, gave 1.582 MHz there before the fix, which agrees.
+- Every figure of ac_trim at ss_cold, ss_hot, ff_cold and ss_hot_lowres before
+  this fix was at 27 C with the corner's supply. The trimmed gain spread of
+  the mismatch record at ss_hot and ff_cold was simulated again after it.
+
 ## bias_ok against VDD
 
 - The plan expected bias_ok to rise at about 1.6 V. On a 1 ms ramp with en high
