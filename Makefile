@@ -107,3 +107,18 @@ mismatch:
 	    grep -Eq "^row $$row, (met|measured) " $$name.txt || { echo "mismatch: row $$row missed or not run at $$corner"; status=1; }; \
 	  done; \
 	done; exit $$status
+
+# DATASHEET PLOTS
+# Made from a sign-off run's folders: run `make signoff` first, or name another
+# run's spec folder in PLOTS_RUNS and that run in PLOTS_LABEL. THD against
+# amplitude is too long for CI, so thd-model drives the model with each
+# corner's parameter file from the model bench and records doc/thd_model.md.
+PLOTS_RUNS ?= build/signoff/alrif/spec
+PLOTS_LABEL ?=
+
+.PHONY: plots thd-model
+plots:
+	$(PYTHON) doc/plots.py $(PLOTS_RUNS) doc/plots --run "$(PLOTS_LABEL)"
+
+thd-model:
+	$(PYTHON) doc/thd_model.py $(PLOTS_RUNS) --run "$(PLOTS_LABEL)"
