@@ -33,6 +33,18 @@ of them fails CI. Each was found by running the case here.
   there, which is not a fault of the design.
 - `signoff validate` accepts a bench or row name repeated across included files,
   and `signoff sim` then refuses it.
+- Icarus 13 gives `$isunknown` of a concatenation as 1 even when every bit is
+  known. The logic testbench counts unknown outputs with a reduction XOR
+  instead.
+- The model's fourth-order Runge-Kutta loop at its 1 ns step goes unstable, and
+  gives NaN without an error, for a buffer bandwidth above about 440 MHz. The
+  buffer bench measures 50 to 60 MHz.
+
+## In the project's own benches
+
+- Until the fix written in doc/design_notes.md (Trim search temperature), the
+  trim search's passes at the corner ran at 27 C, and no test or row saw it. The
+  plot script's check of the last analysis temperature found it.
 
 ## In the project's tests
 

@@ -32,14 +32,16 @@ never runs it.
 ## Results
 
 The runs were made on 2026-12-25, the offset and THD runs on commit f206c6c and
-the gain runs on commit f3fc8a4 (`git rev-parse --short HEAD`). The cells,
-benches, measurement scripts and extracted netlist that they read are the same
-in both commits.
+the gain runs on commit 77154c8 (`git rev-parse --short HEAD`). The gain runs
+were made again after the trim search was mended to simulate the corner at its
+own temperature (doc/design_notes.md, Trim search temperature); the first gain
+runs, on commit f3fc8a4, had run the corner at 27 C. The cells and extracted
+netlist that the offset and THD runs read are the same in both commits.
 
 | Figure | Corner | Samples | Mean | Sigma | Worst sample | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| Trimmed gain at 1 MHz | ss_hot | 30 | -0.085 dB | 0.019 dB | -0.123 dB | sigma at most 0.3 dB | met |
-| Trimmed gain at 1 MHz | ff_cold | 30 | -0.088 dB | 0.017 dB | -0.120 dB | sigma at most 0.3 dB | met |
+| Trimmed gain at 1 MHz | ss_hot | 30 | -0.098 dB | 0.016 dB | -0.128 dB | sigma at most 0.3 dB | met |
+| Trimmed gain at 1 MHz | ff_cold | 30 | -0.082 dB | 0.019 dB | -0.118 dB | sigma at most 0.3 dB | met |
 | Differential output offset | tt | 30 | 0.08 mV | 7.8 mV | -19.1 mV | none | reported |
 | Input-referred offset | tt | 30 | 0.08 mV | 7.8 mV | -19.3 mV | none | reported |
 | THD at 200 kHz, 300 mVpp | tt | 10 | -65.5 dBc | 0.52 dBc | -64.7 dBc | at most -38 dBc in every sample | met |
@@ -50,15 +52,15 @@ no offset limit, so the offset rows are stretch rows and gate nothing.
 
 | Figure | Corner | Without mismatch |
 |---|---|---|
-| Trimmed gain at 1 MHz | ss_hot | -0.081 dB (code 1) |
-| Trimmed gain at 1 MHz | ff_cold | -0.083 dB (code 6) |
+| Trimmed gain at 1 MHz | ss_hot | -0.094 dB (code 1) |
+| Trimmed gain at 1 MHz | ff_cold | -0.077 dB (code 6) |
 | Differential output offset | tt | below 1e-6 mV |
 | THD at 200 kHz | tt | -65.9 dBc |
 
 ## Notes
 
 - The gain spread includes the trim. At ss_hot 29 samples chose code 1 and one
-  (seed 25) chose code 0, which puts its trimmed corner at 2.10 MHz. At ff_cold
+  (seed 25) chose code 0, which puts its trimmed corner at 2.07 MHz. At ff_cold
   every sample chose code 6. The sigma stays below a tenth of the limit at both
   corners.
 - The offset of the filter without mismatch is zero, as the circuit is
@@ -72,14 +74,15 @@ no offset limit, so the offset rows are stretch rows and gate nothing.
 ## Commands
 
 `make mismatch` runs one signoff command at a time on 2 cores
-(`MISMATCH_CORES`). Each run keeps its folder, printout and CPU time under
+(`MISMATCH_CORES`); the gain runs were made with `MISMATCH_CORES=4`. Each
+run keeps its folder, printout and CPU time under
 build/mismatch, as BENCH.CORNER, BENCH.CORNER.txt and BENCH.CORNER.time.
 
 | Run | Command | CPU time | Wall time |
 |---|---|---|---|
 | offset at tt | `signoff sim benches/mismatch.toml offset --corner tt -j 2 --out build/mismatch/offset.tt` | 4.2 min | 2.1 min |
-| gain at ss_hot | `signoff sim benches/mismatch.toml ac_trim --corner ss_hot -j 2 --out build/mismatch/ac_trim.ss_hot` | 13.9 min | 7.2 min |
-| gain at ff_cold | `signoff sim benches/mismatch.toml ac_trim --corner ff_cold -j 2 --out build/mismatch/ac_trim.ff_cold` | 12.6 min | 6.4 min |
+| gain at ss_hot | `signoff sim benches/mismatch.toml ac_trim --corner ss_hot -j 4 --out build/mismatch/ac_trim.ss_hot` | 14.1 min | 4.7 min |
+| gain at ff_cold | `signoff sim benches/mismatch.toml ac_trim --corner ff_cold -j 4 --out build/mismatch/ac_trim.ff_cold` | 15.2 min | 6.5 min |
 | THD at tt | `signoff sim benches/mismatch.toml thd --corner tt -j 2 --out build/mismatch/thd.tt` | 9.0 min | 4.9 min |
 
 The whole record takes about 40 CPU-minutes, or about 21 minutes on 2 cores,
