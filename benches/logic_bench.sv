@@ -4,7 +4,8 @@ module logic_bench;
 
   localparam real PERIOD_NS = 20.0;           // 50 MHz
   localparam int SETTLE_CYCLES = 1024;
-  localparam int SYNC_STAGES = 2;
+  localparam int SYNC_STAGES = 2;             // bias_ok synchroniser
+  localparam int EN_STAGES = 3;               // clk edges from en_req to en
   localparam int READY_FALL_CYCLES = 3;       // latest clk edge after bias_ok falls
   localparam real VDD_NOMINAL = 3.3;
   localparam real VCM = 1.4;
@@ -265,9 +266,9 @@ module logic_bench;
     // NORMAL START
     at_negedge();
     en_req = 1'b1;
-    cycles(SYNC_STAGES);
+    cycles(EN_STAGES);
     #1;
-    check(en === 1'b1, $sformatf("en is not high %0d edges after en_req", SYNC_STAGES));
+    check(en === 1'b1, $sformatf("en is not high %0d edges after en_req", EN_STAGES));
     check(ready === 1'b0, "ready is high as en rises");
     expect_start("start");
     cycles(100);

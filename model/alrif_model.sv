@@ -104,7 +104,10 @@ module alrif_model #(
       $fatal(1, "alrif_model: %s: trim_fixed and trim_unit must be positive, trim_switch_ohm not negative", path);
     if (startup_ns < 0.0 || vdd_fall > vdd_rise)
       $fatal(1, "alrif_model: %s: start-up time below zero or vdd_fall_v above vdd_rise_v", path);
-    loaded = 1'b1;
+
+    // The bias block below waits on loaded; the #0 lets every process reach
+    // its event control first, whatever order they start in at time zero.
+    #0 loaded = 1'b1;
   end
 
   // BIAS AND BIAS_OK
@@ -136,13 +139,16 @@ module alrif_model #(
 
   initial bias_ok = 1'b0;
 
-  // TRIM CODE
-  int code = 3;
-
-  always @(trim) begin
-    if ($isunknown(trim)) $warning("alrif_model: trim is unknown, code %0d is kept", code);
-    else code = trim;
-  end
+  // TRIM CODE AND SUPPLY RANGE
+  // trim is read at every step, so a code set before time zero is seen. An
+  // unknown code, or a VDD below the specification's range while the bias
+  // runs, makes both outputs NaN, because the circuit's output is undefined
+  // there.
+  localparam real VDD_MIN = 3.0;
+  localparam logic [63:0] NAN_BITS = 64'h7ff8_0000_0000_0000;
+  int code;
+  bit warned_trim = 1'b0;
+  bit warned_vdd = 1'b0;
 
   // CELL
   function automatic real gm_cell(input real v);
@@ -196,7 +202,15 @@ module alrif_model #(
   real h;
 
   always #(STEP_NS) begin
-    if (bias_ok === 1'b1) begin
+    if (bias_ok === 1'b1 && ($isunknown(trim) || vdd < VDD_MIN)) begin
+      if ($isunknown(trim) && !warned_trim) $warning("alrif_model: trim is unknown, the outputs are NaN");
+      if (vdd < VDD_MIN && !warned_vdd) $warning("alrif_model: vdd %0.3f V is below %0.1f V, the outputs are NaN", vdd, VDD_MIN);
+      warned_trim = warned_trim || $isunknown(trim);
+      warned_vdd = warned_vdd || vdd < VDD_MIN;
+      outp = $bitstoreal(NAN_BITS);
+      outn = $bitstoreal(NAN_BITS);
+    end else if (bias_ok === 1'b1) begin
+      code = trim;
       vin = inp - inn;
       h = STEP_S;
       slope(vin, q1, q2, q3, q4, q5, vb, a[0], a[1], a[2], a[3], a[4], a[5]);

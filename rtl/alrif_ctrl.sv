@@ -19,21 +19,25 @@ module alrif_ctrl #(
 
   // SYNCHRONISERS
   // en_req comes from the supply supervisor and bias_ok from the filter's own
-  // bias, so both are asynchronous to clk. en is the second stage of its own
-  // synchroniser.
+  // bias, so both are asynchronous to clk. en is registered after the second
+  // stage, so that en and ready are both taken from a synchronised en_req and
+  // ready cannot be high without en.
   logic en_meta;
+  logic en_sync;
   logic bias_meta;
   logic bias_sync;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       en_meta <= 1'b0;
+      en_sync <= 1'b0;
       en <= 1'b0;
       bias_meta <= 1'b0;
       bias_sync <= 1'b0;
     end else begin
       en_meta <= en_req;
-      en <= en_meta;
+      en_sync <= en_meta;
+      en <= en_sync;
       bias_meta <= bias_ok;
       bias_sync <= bias_meta;
     end
@@ -66,7 +70,7 @@ module alrif_ctrl #(
   // through the synchroniser, two to three clk periods later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) ready <= 1'b0;
-    else ready <= en_meta && bias_sync && count_next == FULL;
+    else ready <= en_sync && bias_sync && count_next == FULL;
   end
 
 endmodule

@@ -128,3 +128,21 @@ def test_bias_sequences(tmp_path):
     )
     assert result.returncode == 0, result.stdout
     assert "failures = 0" in result.stdout, result.stdout
+
+
+def test_trim_set_before_time_zero(tmp_path):
+    binary = tmp_path / "trim.vvp"
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-o", binary, SOURCES[0], ROOT / "tests" / "cases" / "model_trim_tb.sv"],
+        capture_output=True, text=True,
+    )
+    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
+    result = subprocess.run(
+        ["vvp", "-n", binary, f"+alrif_params={ROOT / 'tests' / 'cases' / 'model_tt.params'}"],
+        capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stdout
+    steps = dict(line.split(" = ") for line in result.stdout.splitlines() if line.startswith("step_"))
+    three, seven = float(steps["step_three"]), float(steps["step_seven"])
+    assert 0.002 < seven < 0.8 * three, result.stdout
+

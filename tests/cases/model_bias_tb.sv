@@ -25,6 +25,14 @@ module model_bias_tb;
     end
   endtask
 
+  // The outputs are NaN where the circuit's output is undefined.
+  task automatic expect_undefined(input logic ok, input string what);
+    if (bias_ok !== ok || outp == outp || outn == outn) begin
+      $display("failed: %s: bias_ok %b, outp %g, outn %g at %0t, not NaN", what, bias_ok, outp, outn, $time);
+      failures++;
+    end
+  endtask
+
   initial begin
     if (!$value$plusargs("startup_ns=%f", startup_ns) || !$value$plusargs("rise_v=%f", rise_v)
         || !$value$plusargs("fall_v=%f", fall_v) || !$value$plusargs("cm_v=%f", cm_v))
@@ -66,9 +74,17 @@ module model_bias_tb;
     vdd = (rise_v + fall_v) / 2;
     #(2 * startup_ns) expect_state(1'b0, 0.0, "vdd between the thresholds from below");
     vdd = rise_v + 0.01;
-    #(startup_ns + 2) expect_state(1'b1, cm_v, "vdd above the rise threshold");
+    #(startup_ns + 2) expect_undefined(1'b1, "vdd above the rise threshold, below 3.0 V");
     vdd = (rise_v + fall_v) / 2;
-    #10 expect_state(1'b1, cm_v, "vdd between the thresholds from above");
+    #10 expect_undefined(1'b1, "vdd between the thresholds from above");
+    vdd = 3.0;
+    #2 expect_state(1'b1, cm_v, "vdd back at 3.0 V");
+
+    // UNKNOWN TRIM
+    trim = 3'bx1x;
+    #2 expect_undefined(1'b1, "trim unknown");
+    trim = 3'd3;
+    #2 expect_state(1'b1, cm_v, "trim known again");
 
     // UNKNOWN EN
     en = 1'bx;
