@@ -6,7 +6,10 @@ only. Each row below is a case that breaks the plan as first written, the fix th
 went into the design, and the run that covers it. Rows DR-1 to DR-9 come from the
 first review; rows R2-1 to R2-5 from a second reading of the plan and the
 specification; rows R3-1 to R3-8 from the review of the drawn cell, the model
-and the logic, and from the bring-up of the drawn cell. No limit of the specification was eased for any of them.
+and the logic, and from the bring-up of the drawn cell; rows R4-1 to R4-3 from a
+review of the built model and control logic, in which the reviewer ran its own
+Icarus testbenches and OpenSTA on the routed block. No limit of the
+specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -159,15 +162,21 @@ and the logic, and from the bring-up of the drawn cell. No limit of the specific
      - Once gmcell is drawn, a slip in ota.spice changes only the LVS reference,
        and no row bounds Gm or the bank's capacitance from both sides, so a bias
        slip is hidden by the trim search.
-     - The circuit fault goes into the capacitor bank, which stays schematic.
-       Two-sided rows bound the cell's Gm and the bank's capacitance per code.
-     - The faults check: fault_circuit (capbank) and fault_layout (gmcell).
+     - The circuit faults go into the capacitor bank and the bias, which stay
+       schematic. Two-sided rows bound the cell's Gm and the bank's capacitance
+       per code.
+     - The faults check: fault_circuit (capbank), fault_circuit_model (bias,
+       caught by gm_range) and fault_layout (gmcell).
    * - R3-5
      - serious
      - bias_ok says that the bias runs, which it does from about 1.6 V, not that
        VDD leaves the filter its headroom.
-     - The datasheet is to require en_req low until VDD is within 3.0 to 3.6 V.
-     - Not built yet: the control logic and the datasheet are listed as pending.
+     - The datasheet requires en_req low until VDD is within 3.0 to 3.6 V. The
+       supply-ramp bench measured bias_ok rising at 0.60 to 0.73 V, lower than
+       the estimate, and staying high through a dip to 2.5 V. ready falls two to
+       three clk edges after bias_ok.
+     - Rows ``bias_ok_rise_vdd`` and ``bias_ok_fall_vdd``, every corner;
+       logic_bench's supply dips at two clock phases.
    * - R3-6
      - minor
      - fc_trim_boundary's scale of 1.002 was found on the schematic. On the
@@ -179,9 +188,11 @@ and the logic, and from the bring-up of the drawn cell. No limit of the specific
      - minor
      - The model's linear range and start-up time have no block bench as their
        source.
-     - The short block benches (gmcell, bias, capbank, buffer) run in CI at
-       every corner and give the figures that the model is to read.
-     - Not built yet: the model is listed as pending.
+     - The gmcell bench measures Gm at 0.3 V peak, and the model reads it with
+       the start-up time of the bias bench and the other block figures from its
+       parameter file, made at the same corner.
+     - Locked row ``model_fc`` and rows ``model_fc_code0``, ``model_fc_code7``,
+       ``model_dc_gain``, every corner.
    * - R3-8
      - serious
      - The cmfb_loop bench built its own copy of the cell from the schematic ota
@@ -192,3 +203,41 @@ and the logic, and from the bring-up of the drawn cell. No limit of the specific
        common-mode admittance to the node's from each injection. The old and
        new margins are in doc/design_notes.md.
      - Locked row ``cmfb_stability``, every corner, on the extracted cell.
+   * - R4-1
+     - serious
+     - The model updated its code only on a change of trim, so a trim given by a
+       declaration initializer (code 7) ran at code 3 with no warning, and an
+       undriven trim ran at code 3 too.
+     - The model reads trim at every step. An unknown trim makes both outputs
+       NaN.
+     - ``tests/test_model.py``: the trim case (two models at codes 3 and 7 set
+       before time zero) and the bias sequences with an unknown trim.
+   * - R4-2
+     - serious
+     - The model filtered a tone cleanly at 0.72 V of VDD, where bias_ok is high
+       but the circuit cannot work, with its output common mode above the
+       supply.
+     - Below the specification's 3.0 V, with the bias running, the model's
+       outputs are NaN and it warns once.
+     - ``tests/test_model.py``, the bias sequences between the thresholds.
+   * - R4-3
+     - minor
+     - ready was registered from the first stage of the en_req synchroniser and
+       en from the second, so with en_req falling near an edge the two could
+       resolve differently and ready be high for one cycle with en low.
+     - en and ready are both registered from the second stage, so en follows
+       en_req three clk edges later.
+     - logic_bench checks the three-edge latency of en and that ready is never
+       high without en. A zero-delay simulation cannot resolve the two flops
+       differently, so the case itself was shown only by the review's timed
+       model of the old RTL.
+
+The review of the built model and logic found sound, by simulation: the control
+sequences (reset, en_req pulses shorter than a clock, trim loads held or given
+while en is low, en_req falling during the count, an asynchronous release of
+rst_n), the constraints (the asynchronous inputs bounded by one period, recovery
+and removal on rst_n, every output constrained, the 5% derate and the level
+shifters' load in place, at the slow corner only), and the model's ladder
+polarities, terminations, output resistances and trim law against the cells. It
+did not rerun any transistor simulation, the flow or the fast corner's timing,
+and did not judge the model's large-signal behaviour.
