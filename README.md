@@ -11,7 +11,8 @@ sensitivity to element errors. Every transconductor is the same fully
 differential cell of 50 uS, a source-degenerated NMOS pair with its own
 proportional CMFB. Each floating inductor is a gyrator of four cells around one
 capacitor bank. A 3-bit code switches capacitance at every node to trim the
-corner, and a pair of PMOS source followers drives the ADC.
+corner, and a pair of PMOS source followers drives the ADC. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
             +---------- gyrator L2 ---------+   +---------- gyrator L4 ---------+
@@ -41,87 +42,95 @@ corner, and a pair of PMOS source followers drives the ADC.
 ## Results
 
 Every row of the specification and of the project's own configuration, one line
-a row with its worst value, as the CI sign-off run of commit f3fc8a4 on a clean
-clone printed it on 2026-12-25. signoff/alrif.toml ended `SIGNOFF OPEN`, with 54
-of 60 spec items passed and the six open ones (the model and the control logic)
-on the open list, and the planted circuit fault caught. signoff/gmcell.toml
-ended `SIGNOFF PASS` (drc, lvs, pex, the gm_rout row and the planted layout
-fault). The run took 1032 s of wall time on 8 cores. The CI run of commit
-06c39b9, which adds only documents, the mismatch record's target and the
-results generator's netlist column on top, gave the same table in 824 s.
+a row with its worst value, as the CI sign-off run of commit 7d4ae62 on a clean
+clone printed it on 2026-12-25. Both configurations ended `SIGNOFF PASS`:
+signoff/alrif.toml with 66 of 66 spec items and the three planted faults (two
+in circuits, one in the logic) caught, and signoff/gmcell.toml with drc, lvs,
+pex, the gm_rout row and the planted layout fault. signoff/pending is empty. The
+whole of .ci/run took 976 s of wall time on 8 cores; doc/ci_time.md gives the
+CPU time of each bench.
 
 The gmcell is the extracted layout in every position of every bench that
-simulates it ("extracted gmcell"); every other block is its schematic. No figure
-comes from a model yet. doc/results.md gives every value, corner by corner, and
-both tables are generated from that run's `build/signoff/alrif/spec/values.csv`
-by `python3 doc/results_table.py VALUES.csv RUN` (with `--full` for
+simulates it ("extracted gmcell"); every other block is its schematic. The model
+rows compare the real-number model with that filter ("model and extracted
+gmcell"), logic_bench runs the RTL around the model, and logic_flow is the
+routed alrif_ctrl. doc/results.md gives every value, corner by corner, and both
+tables are generated from that run's `build/signoff/alrif/spec/values.csv` by
+`python3 doc/results_table.py VALUES.csv RUN` (with `--full` for
 doc/results.md); edit the generator, not the tables. The margin is the distance
 to the nearer limit, in the row's unit.
 
 | Row | Limit | Worst | Where | Margin | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| function_typ | >= -0.5 <= 0.5 | -0.0585 dB | tt | 0.442 | met | extracted gmcell | CI, f3fc8a4 |
-| function_corners | >= -0.5 <= 0.5 | -0.1015 dB | ss_hot_lowres | 0.398 | met | extracted gmcell | CI, f3fc8a4 |
-| fc_trimmed | >= 1.84 <= 2.16 | 1.921 MHz | ss_cold | 0.0814 | met | extracted gmcell | CI, f3fc8a4 |
-| fc_untrimmed | reported | 1.607 to 2.478 MHz | ss_cold |  | reported | extracted gmcell | CI, f3fc8a4 |
-| dc_gain | >= -0.5 <= 0.5 | -0.06384 dB | ss_hot_lowres | 0.436 | met | extracted gmcell | CI, f3fc8a4 |
-| atten_10mhz | >= 45 | 70.14 dB | ff_cold | 25.1 | met | extracted gmcell | CI, f3fc8a4 |
-| psrr_1mhz | >= 40 | 90.03 dB | ss_cold | 50 | met | extracted gmcell | CI, f3fc8a4 |
-| thd_200k | <= -38 | -60.28 dBc | ss_cold | 22.3 | met | extracted gmcell | CI, f3fc8a4 |
-| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.01825 dB | tt, sigma of 30 samples | 0.282 | met | extracted gmcell | CI, f3fc8a4 |
-| power | <= 8 | 4.533 mW | tt | 3.47 | met | extracted gmcell | CI, f3fc8a4 |
-| noise | <= 300 | 156.9 uV | ss_hot | 143 | met (stretch) | extracted gmcell | CI, f3fc8a4 |
-| cmfb_stability | >= 45 | 80.3 deg | ss_hot_lowres | 35.3 | met | extracted gmcell | CI, f3fc8a4 |
-| bias_startup | <= 20 | 4.148 us | ss_cold | 15.9 | met | extracted gmcell | CI, f3fc8a4 |
-| function_cm_range | >= -0.5 <= 0.5 | -0.1566 dB | ss_hot_lowres dcm=0.1 | 0.343 | met | extracted gmcell | CI, f3fc8a4 |
-| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.921 MHz | ss_cold dcm=0.1 | 0.0814 | met | extracted gmcell | CI, f3fc8a4 |
-| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.07965 dB | ss_hot_lowres dcm=0.1 | 0.42 | met | extracted gmcell | CI, f3fc8a4 |
-| trim_range_up | >= 1.24 | 1.325 | ff_cold | 0.0853 | met | extracted gmcell | CI, f3fc8a4 |
-| trim_range_down | <= 0.76 | 0.7546 | ff_cold | 0.00542 | met | extracted gmcell | CI, f3fc8a4 |
-| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.013 | met | extracted gmcell | CI, f3fc8a4 |
-| buffer_headroom | >= 0.45 | 0.6056 V | ss_hot_lowres | 0.156 | met | extracted gmcell | CI, f3fc8a4 |
-| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell | CI, f3fc8a4 |
-| cell_current | >= 55 <= 170 | 67.77 uA | ss_cold | 12.8 | met | extracted gmcell | CI, f3fc8a4 |
-| tail_headroom_cm_range | >= 0.2 | 0.2101 V | ss_cold | 0.0101 | met | extracted gmcell | CI, f3fc8a4 |
-| gm_rout | >= 400 | 1728 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_code0 | >= 5.2 <= 6.8 | 6.662 pF | ss_hot | 0.138 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_code3 | >= 6.9 <= 9 | 8.814 pF | ss_hot | 0.186 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_code7 | >= 9.2 <= 12 | 11.68 pF | ss_hot | 0.317 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_step_down | >= 0.74 <= 0.77 | 0.7565 | ss_hot_lowres | 0.0135 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_step_up | >= 1.3 <= 1.35 | 1.326 | ss_cold | 0.0243 | met | extracted gmcell | CI, f3fc8a4 |
-| bank_q | >= 100 | 171.8 | ss_hot | 71.8 | met | extracted gmcell | CI, f3fc8a4 |
-| buffer_gain | >= -0.3 <= 0 | -0.03593 dB | ff_cold | 0.0359 | met | schematic | CI, f3fc8a4 |
-| buffer_bandwidth | >= 20 | 52.6 MHz | ss_hot | 32.6 | met | schematic | CI, f3fc8a4 |
-| buffer_headroom_peak | >= 0.45 | 0.5251 V | ss_hot_lowres | 0.0751 | met | schematic | CI, f3fc8a4 |
-| buffer_headroom_peak_mismatch | >= 0.45 | 0.5082 V | ss_hot_lowres sample 2 | 0.0582 | met | schematic | CI, f3fc8a4 |
-| start_clear | <= 0.3 | 0.03484 V | ff_cold | 0.265 | met | extracted gmcell | CI, f3fc8a4 |
-| psrr_mismatch | >= 40 | 64.18 dB | tt sample 9 | 24.2 | met | extracted gmcell | CI, f3fc8a4 |
-| psrr_mismatch_hot | >= 40 | 65.63 dB | ss_hot sample 9 | 25.6 | met | extracted gmcell | CI, f3fc8a4 |
-| cm_gain_1mhz | <= -6 | -25.66 dB | ss_cold | 19.7 | met | extracted gmcell | CI, f3fc8a4 |
-| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell | CI, f3fc8a4 |
-| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | schematic | CI, f3fc8a4 |
-| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, f3fc8a4 |
-| levelup_delay | <= 20 | 10.36 ns | ss_hot | 9.64 | met | schematic | CI, f3fc8a4 |
-| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, f3fc8a4 |
-| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | schematic | CI, f3fc8a4 |
-| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, f3fc8a4 |
-| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, f3fc8a4 |
-| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, f3fc8a4 |
-| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, f3fc8a4 |
-| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | schematic | CI, f3fc8a4 |
-| fc_trim_boundary | >= 1.84 <= 2.16 | 1.897 MHz | ss_hot cscale=1.016 | 0.0572 | met | extracted gmcell | CI, f3fc8a4 |
-| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.016 | 0 | met | extracted gmcell | CI, f3fc8a4 |
-| tail_headroom | >= 0.3 | 0.3285 V | ss_cold | 0.0285 | met | extracted gmcell | CI, f3fc8a4 |
-| tail_headroom_mismatch | >= 0.3 | 0.3165 V | ss_cold sample 5 | 0.0165 | met | extracted gmcell | CI, f3fc8a4 |
-| buffer_headroom_mismatch | >= 0.45 | 0.595 V | ss_hot_lowres sample 3 | 0.145 | met | extracted gmcell | CI, f3fc8a4 |
-| psrr_signal_path | >= -1 <= 1 | -0.1492 dB | ss_hot | 0.851 | met | extracted gmcell | CI, f3fc8a4 |
-| noise_signal_path | >= -1 <= 1 | -0.1492 dB | ss_hot | 0.851 | met | extracted gmcell | CI, f3fc8a4 |
-| model_fc | <= 3 | no value | | | pending: not built yet: the real-number model and its command bench; fc_err_pct is to be the absolute value of 100 (model - transistors) / transistors, with tests for a model that is too low and one that is too high | | CI, f3fc8a4 |
-| logic_bench | <= 0 | no value | | | pending: not built yet: alrif_ctrl and its self-checking bench around the model | | CI, f3fc8a4 |
-| logic_reset | <= 0 | no value | | | pending: not built yet: the reset test of alrif_ctrl in Icarus | | CI, f3fc8a4 |
-| logic_setup | >= 0 | no value | | | pending: not built yet: the OpenROAD flow script for alrif_ctrl | | CI, f3fc8a4 |
-| logic_hold | >= 0 | no value | | | pending: not built yet: the OpenROAD flow script for alrif_ctrl | | CI, f3fc8a4 |
-| logic_route | <= 0 | no value | | | pending: not built yet: the OpenROAD flow script for alrif_ctrl | | CI, f3fc8a4 |
+| function_typ | >= -0.5 <= 0.5 | -0.0585 dB | tt | 0.442 | met | extracted gmcell | CI, 7d4ae62 |
+| function_corners | >= -0.5 <= 0.5 | -0.1015 dB | ss_hot_lowres | 0.398 | met | extracted gmcell | CI, 7d4ae62 |
+| fc_trimmed | >= 1.84 <= 2.16 | 1.893 MHz | ss_hot | 0.0528 | met | extracted gmcell | CI, 7d4ae62 |
+| fc_untrimmed | reported | 1.582 to 2.5 MHz | ss_hot |  | reported | extracted gmcell | CI, 7d4ae62 |
+| dc_gain | >= -0.5 <= 0.5 | -0.09613 dB | ss_hot_lowres | 0.404 | met | extracted gmcell | CI, 7d4ae62 |
+| atten_10mhz | >= 45 | 69.83 dB | ff_cold | 24.8 | met | extracted gmcell | CI, 7d4ae62 |
+| psrr_1mhz | >= 40 | 90.03 dB | ss_cold | 50 | met | extracted gmcell | CI, 7d4ae62 |
+| thd_200k | <= -38 | -60.28 dBc | ss_cold | 22.3 | met | extracted gmcell | CI, 7d4ae62 |
+| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.01825 dB | tt, sigma of 30 samples | 0.282 | met | extracted gmcell | CI, 7d4ae62 |
+| power | <= 8 | 4.533 mW | tt | 3.47 | met | extracted gmcell | CI, 7d4ae62 |
+| noise | <= 300 | 156.9 uV | ss_hot | 143 | met (stretch) | extracted gmcell | CI, 7d4ae62 |
+| cmfb_stability | >= 45 | 80.3 deg | ss_hot_lowres | 35.3 | met | extracted gmcell | CI, 7d4ae62 |
+| bias_startup | <= 20 | 4.148 us | ss_cold | 15.9 | met | extracted gmcell | CI, 7d4ae62 |
+| model_fc | <= 3 | 0.1455 % | ss_hot | 2.85 | met | model and extracted gmcell | CI, 7d4ae62 |
+| logic_bench | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 7d4ae62 |
+| logic_reset | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 7d4ae62 |
+| logic_setup | >= 0 | 11.82 ns | tt | 11.8 | met | routed layout | CI, 7d4ae62 |
+| logic_hold | >= 0 | 0.0835 ns | tt | 0.0835 | met | routed layout | CI, 7d4ae62 |
+| logic_route | <= 0 | 0 | tt | 0 | met | routed layout | CI, 7d4ae62 |
+| function_cm_range | >= -0.5 <= 0.5 | -0.1566 dB | ss_hot_lowres dcm=0.1 | 0.343 | met | extracted gmcell | CI, 7d4ae62 |
+| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.893 MHz | ss_hot_lowres dcm=0.1 | 0.0528 | met | extracted gmcell | CI, 7d4ae62 |
+| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.1447 dB | ss_hot_lowres dcm=0.1 | 0.355 | met | extracted gmcell | CI, 7d4ae62 |
+| trim_code | reported | 1 to 6 | ss_cold |  | reported | extracted gmcell | CI, 7d4ae62 |
+| trim_range_up | >= 1.24 | 1.324 | ff_cold | 0.0841 | met | extracted gmcell | CI, 7d4ae62 |
+| trim_range_down | <= 0.76 | 0.7549 | ff_cold | 0.00508 | met | extracted gmcell | CI, 7d4ae62 |
+| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.013 | met | extracted gmcell | CI, 7d4ae62 |
+| buffer_headroom | >= 0.45 | 0.6056 V | ss_hot_lowres | 0.156 | met | extracted gmcell | CI, 7d4ae62 |
+| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell | CI, 7d4ae62 |
+| cell_current | >= 55 <= 170 | 67.77 uA | ss_cold | 12.8 | met | extracted gmcell | CI, 7d4ae62 |
+| tail_headroom_cm_range | >= 0.2 | 0.2101 V | ss_cold | 0.0101 | met | extracted gmcell | CI, 7d4ae62 |
+| gm_rout | >= 400 | 1728 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_code0 | >= 5.2 <= 6.8 | 6.662 pF | ss_hot | 0.138 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_code3 | >= 6.9 <= 9 | 8.814 pF | ss_hot | 0.186 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_code7 | >= 9.2 <= 12 | 11.68 pF | ss_hot | 0.317 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_step_down | >= 0.74 <= 0.77 | 0.7565 | ss_hot_lowres | 0.0135 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_step_up | >= 1.3 <= 1.35 | 1.326 | ss_cold | 0.0243 | met | extracted gmcell | CI, 7d4ae62 |
+| bank_q | >= 100 | 171.8 | ss_hot | 71.8 | met | extracted gmcell | CI, 7d4ae62 |
+| buffer_gain | >= -0.3 <= 0 | -0.03593 dB | ff_cold | 0.0359 | met | schematic | CI, 7d4ae62 |
+| buffer_bandwidth | >= 20 | 52.6 MHz | ss_hot | 32.6 | met | schematic | CI, 7d4ae62 |
+| buffer_headroom_peak | >= 0.45 | 0.5251 V | ss_hot_lowres | 0.0751 | met | schematic | CI, 7d4ae62 |
+| buffer_headroom_peak_mismatch | >= 0.45 | 0.5082 V | ss_hot_lowres sample 2 | 0.0582 | met | schematic | CI, 7d4ae62 |
+| start_clear | <= 0.3 | 0.03484 V | ff_cold | 0.265 | met | extracted gmcell | CI, 7d4ae62 |
+| psrr_mismatch | >= 40 | 64.18 dB | tt sample 9 | 24.2 | met | extracted gmcell | CI, 7d4ae62 |
+| psrr_mismatch_hot | >= 40 | 65.63 dB | ss_hot sample 9 | 25.6 | met | extracted gmcell | CI, 7d4ae62 |
+| cm_gain_1mhz | <= -6 | -25.66 dB | ss_cold | 19.7 | met | extracted gmcell | CI, 7d4ae62 |
+| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell | CI, 7d4ae62 |
+| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | schematic | CI, 7d4ae62 |
+| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, 7d4ae62 |
+| levelup_delay | <= 20 | 10.36 ns | ss_hot | 9.64 | met | schematic | CI, 7d4ae62 |
+| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, 7d4ae62 |
+| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | schematic | CI, 7d4ae62 |
+| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, 7d4ae62 |
+| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, 7d4ae62 |
+| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, 7d4ae62 |
+| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, 7d4ae62 |
+| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | schematic | CI, 7d4ae62 |
+| fc_trim_boundary | >= 1.84 <= 2.16 | 1.865 MHz | ss_hot cscale=1.016 | 0.0253 | met | extracted gmcell | CI, 7d4ae62 |
+| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.016 | 0 | met | extracted gmcell | CI, 7d4ae62 |
+| tail_headroom | >= 0.3 | 0.3285 V | ss_cold | 0.0285 | met | extracted gmcell | CI, 7d4ae62 |
+| tail_headroom_mismatch | >= 0.3 | 0.3165 V | ss_cold sample 5 | 0.0165 | met | extracted gmcell | CI, 7d4ae62 |
+| buffer_headroom_mismatch | >= 0.45 | 0.595 V | ss_hot_lowres sample 3 | 0.145 | met | extracted gmcell | CI, 7d4ae62 |
+| psrr_signal_path | >= -1 <= 1 | -0.1492 dB | ss_hot | 0.851 | met | extracted gmcell | CI, 7d4ae62 |
+| noise_signal_path | >= -1 <= 1 | -0.1492 dB | ss_hot | 0.851 | met | extracted gmcell | CI, 7d4ae62 |
+| bias_ok_rise_vdd | <= 3 | 0.7347 V | ff_cold | 2.27 | met | schematic | CI, 7d4ae62 |
+| bias_ok_fall_vdd | <= 3 | 0.6634 V | ff_cold | 2.34 | met | schematic | CI, 7d4ae62 |
+| model_fc_code0 | <= 3 | 0.1551 % | ss_hot | 2.84 | met | model and extracted gmcell | CI, 7d4ae62 |
+| model_fc_code7 | <= 3 | 0.1254 % | ss_hot | 2.87 | met | model and extracted gmcell | CI, 7d4ae62 |
+| model_dc_gain | >= -0.5 <= 0.5 | -0.09618 dB | ss_hot_lowres | 0.404 | met | model and extracted gmcell | CI, 7d4ae62 |
+| model_dc_gain_match | <= 0.1 | 0.003081 dB | ss_cold | 0.0969 | met | model and extracted gmcell | CI, 7d4ae62 |
 
 ## Drawn cell
 
@@ -149,17 +158,32 @@ with the project's own script, layout/rules.py: every N+ area outside a well
 within 20 um of a substrate tie (LU.b), and the space beside wide metal. Both
 must report zero.
 
+## Model and control logic
+
+model/alrif_model.sv is a real-number SystemVerilog model of the filter for the
+chip's simulations. It reads its parameters from a file that the model bench
+makes from the gmcell, capbank, buffer, bias and supply-ramp benches at the same
+corner, and the bench compares its -3 dB corner with the transistors' at codes
+0, 3 and 7 (row model_fc and its project rows).
+
+rtl/alrif_ctrl.sv is the 1.2 V control block: the trim register, synchronisers
+for en_req and bias_ok, and ready after 1024 settled cycles at 50 MHz. Its
+self-checking testbench runs in Icarus around the model (logic_bench), and
+flow/ takes it through the kit's stock OpenROAD flow with the slow and fast
+Liberty corners and a 5% derate (logic_flow).
+
 ## Running it
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and
-KLayout with its Python module (`$PYTHON_EXE`), Python 3, GNU make, and
-`signoff`, the sign-off command installed on the machine. `signoff run` prints a
+KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog 13, Yosys and
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3, GNU make,
+and `signoff`, the sign-off command installed on the machine. `signoff run` prints a
 verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the open list in `signoff/pending`.
 
 On a fresh machine with those tools, run the main job (the function bench at tt,
 after drawing and extracting the gmcell) and the tests, which install the Python
-packages that they import (NumPy, pytest and klayout):
+packages that they import (NumPy, pytest, klayout and Matplotlib):
 
 ```
 make function
@@ -175,6 +199,8 @@ make test
 | `make layout-png` | doc/gmcell_layout.png from the GDS |
 | `make crossings` | every block's short bench at the crossings (doc/crossings.md) |
 | `make mismatch` | the mismatch record of doc/mismatch.md |
+| `make plots` | the datasheet's plots in doc/plots/ from a sign-off run's folders |
+| `make thd-model` | THD of the model against amplitude at every corner (doc/thd_model.md) |
 | `make lock` | copies the locked limits in |
 
 `.ci/run` installs the packages, runs the tests, draws and extracts the gmcell,
@@ -187,9 +213,12 @@ each bench.
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: ota, cmfb, gmcell, capbank, gyrator, bias, levelup, leveldown, buffer, alrif |
+| model/ | the real-number model and its step-response testbench |
+| rtl/ | alrif_ctrl |
+| flow/ | the OpenROAD flow's configuration, constraints and scripts for alrif_ctrl |
 | layout/ | the gmcell's drawing script, its picture script, the finger merger and the rule script |
-| benches/ | ngspice decks, the test fixture, the trim search (ac_trim.py), and the crossings and mismatch configurations |
-| meas/ | measurement scripts: THD, -3 dB corner, trim search |
+| benches/ | ngspice decks, the test fixture, the trim search (ac_trim.py), the model, logic and flow benches, and the crossings and mismatch configurations |
+| meas/ | measurement scripts: THD, -3 dB corner, trim search, step response |
 | tests/ | tests of the scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
-| doc/ | design review, design notes, results, crossings, mismatch, CI time, known misses |
+| doc/ | datasheet and its plots, design review, design notes, results, crossings, mismatch, model THD, CI time, known misses |
