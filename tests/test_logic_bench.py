@@ -11,22 +11,22 @@ def read(cases, name):
 
 
 def test_summary_pass(cases):
-    assert parse_summary(read(cases, "logic_bench_pass.log")) == {"checks": 48, "failures": 0, "unknown_outputs": 0}
+    assert parse_summary(read(cases, "logic_bench_pass.txt")) == {"checks": 48, "failures": 0, "unknown_outputs": 0}
 
 
 def test_summary_failures(cases):
-    assert parse_summary(read(cases, "logic_bench_failures.log")) == {"checks": 48, "failures": 2, "unknown_outputs": 3}
+    assert parse_summary(read(cases, "logic_bench_failures.txt")) == {"checks": 48, "failures": 2, "unknown_outputs": 3}
 
 
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("logic_bench_missing.log", "unknown_outputs is printed 0 times"),
-        ("logic_bench_garbled.log", "failures is not a count: 'none'"),
-        ("logic_bench_unfinished.log", "did not finish"),
-        ("logic_bench_uncounted.log", "counts 1 failures, the log lists 2"),
-        ("logic_bench_no_checks.log", "no checks"),
-        ("logic_bench_twice.log", "failures is printed 2 times"),
+        ("logic_bench_missing.txt", "unknown_outputs is printed 0 times"),
+        ("logic_bench_garbled.txt", "failures is not a count: 'none'"),
+        ("logic_bench_unfinished.txt", "did not finish"),
+        ("logic_bench_uncounted.txt", "counts 1 failures, the log lists 2"),
+        ("logic_bench_no_checks.txt", "no checks"),
+        ("logic_bench_twice.txt", "failures is printed 2 times"),
         ("logic_route_clean_drc.rpt", "checks is printed 0 times"),
     ],
 )

@@ -77,21 +77,21 @@ def test_metrics_disagree(cases, metrics, message):
 
 # ROUTE VIOLATIONS
 def test_route_clean(cases):
-    assert parse_route_violations(read(cases, "logic_route_clean.log"), read(cases, "logic_route_clean_drc.rpt")) == 0
+    assert parse_route_violations(read(cases, "logic_route_clean.txt"), read(cases, "logic_route_clean_drc.rpt")) == 0
 
 
 def test_route_last_count(cases):
     # The log counts 17 after the first pass and 2 at the end.
-    assert parse_route_violations(read(cases, "logic_route_two.log"), read(cases, "logic_route_two_drc.rpt")) == 2
+    assert parse_route_violations(read(cases, "logic_route_two.txt"), read(cases, "logic_route_two_drc.rpt")) == 2
 
 
 @pytest.mark.parametrize(
     "log, report, message",
     [
-        ("logic_route_two.log", "logic_route_one_drc.rpt", "counts 2 violations, the DRC report lists 1"),
-        ("logic_route_clean.log", "logic_route_two_drc.rpt", "counts 0 violations, the DRC report lists 2"),
-        ("logic_route_unfinished.log", "logic_route_two_drc.rpt", "did not complete"),
-        ("logic_route_uncounted.log", "logic_route_two_drc.rpt", "no violation count"),
+        ("logic_route_two.txt", "logic_route_one_drc.rpt", "counts 2 violations, the DRC report lists 1"),
+        ("logic_route_clean.txt", "logic_route_two_drc.rpt", "counts 0 violations, the DRC report lists 2"),
+        ("logic_route_unfinished.txt", "logic_route_two_drc.rpt", "did not complete"),
+        ("logic_route_uncounted.txt", "logic_route_two_drc.rpt", "no violation count"),
     ],
 )
 def test_route_bad_report(cases, log, report, message):
@@ -102,7 +102,7 @@ def test_route_bad_report(cases, log, report, message):
 # LEVEL SHIFTER LOAD
 @pytest.mark.parametrize(
     "name, expected",
-    [("logic_levelup.log", 7.97135), ("logic_levelup_low_larger.log", 9.25)],
+    [("logic_levelup.txt", 7.97135), ("logic_levelup_low_larger.txt", 9.25)],
 )
 def test_levelup_larger_level(cases, name, expected):
     assert parse_levelup_log(read(cases, name)) == expected
@@ -111,10 +111,10 @@ def test_levelup_larger_level(cases, name, expected):
 @pytest.mark.parametrize(
     "name, message",
     [
-        ("logic_levelup_negative.log", "cin_high_ff = -7.97135 is not a positive capacitance"),
-        ("logic_levelup_missing.log", "cin_high_ff is printed 0 times"),
-        ("logic_levelup_garbled.log", "cin_high_ff is not a number"),
-        ("logic_levelup_error.log", "ngspice failed: Error"),
+        ("logic_levelup_negative.txt", "cin_high_ff = -7.97135 is not a positive capacitance"),
+        ("logic_levelup_missing.txt", "cin_high_ff is printed 0 times"),
+        ("logic_levelup_garbled.txt", "cin_high_ff is not a number"),
+        ("logic_levelup_error.txt", "ngspice failed: Error"),
     ],
 )
 def test_levelup_bad_log(cases, name, message):
