@@ -48,7 +48,9 @@ signoff/alrif.toml with 66 of 66 spec items and the three planted faults (two
 in circuits, one in the logic) caught, and signoff/gmcell.toml with drc, lvs,
 pex, the gm_rout row and the planted layout fault. signoff/pending is empty. The
 whole of .ci/run took 976 s of wall time on 8 cores; doc/ci_time.md gives the
-CPU time of each bench.
+CPU time of each bench. The CI run of commit 1d94327, which adds only documents
+and renames test inputs on top, gave the same verdicts and the same table in
+1146 s.
 
 The gmcell is the extracted layout in every position of every bench that
 simulates it ("extracted gmcell"); every other block is its schematic. The model
