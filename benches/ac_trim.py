@@ -16,6 +16,7 @@ SEARCH_TEMP = 27
 SEARCH_VDD = 3.3
 SEARCH_VDDD = 1.2
 TARGET_HZ = 2.0e6
+RANGE1_TARGET_HZ = 1.0e6
 CODES = range(8)
 SWEEP = "ac dec 40 10k 20meg"
 
@@ -23,9 +24,9 @@ CIRCUIT = """
 .include {root}/cells/gyrator.spice
 .include {root}/cells/alrif.spice
 .include {root}/benches/fixture.spice
-.param code=3
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif cscale={cscale}
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} powered=1
+.param code=3 range=0
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif cscale={cscale}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} range={{range}} powered=1
 """
 
 # Gmin stepping and source stepping first; where they fail, a pseudo-transient
@@ -182,6 +183,14 @@ def main():
         else:
             simulator.run(f"alterparam vdd={vdd}\nalterparam vddd={vddd}")
             at_corner = {c: simulator.response(c, "corner", temp) for c in shown}
+
+        # RANGE 1 AT THE SAME CODE
+        # No search: the code chosen at range 0 serves both corners. The input
+        # common-mode ends leave it out.
+        range1 = None
+        if dcm == 0:
+            simulator.run("alterparam range=1")
+            range1 = simulator.response(code, "range1", None if same else temp)
     finally:
         simulator.close()
 
@@ -201,6 +210,15 @@ def main():
     if base:
         figures["fc_code0_ratio"] = corner_hz(*at_corner[0])/fc_untrimmed
         figures["fc_code7_ratio"] = corner_hz(*at_corner[7])/fc_untrimmed
+    if range1 is not None:
+        fc_range1 = corner_hz(*range1)
+        dc_gain_range1 = range1[1][0]
+        figures["fc_range1_mhz"] = fc_range1/1e6
+        figures["fc_err_range1_pct"] = 100*(fc_range1/RANGE1_TARGET_HZ - 1)
+        figures["range_ratio"] = figures["fc_mhz"]/figures["fc_range1_mhz"]
+        figures["dc_gain_range1_db"] = dc_gain_range1
+        figures["atten_5mhz_range1_db"] = dc_gain_range1 - gain_at_db(*range1, 5e6)
+        figures["gain_500k_range1_db"] = gain_at_db(*range1, 500e3)
     for name, value in figures.items():
         print(format_figure(name, value))
 

@@ -1,5 +1,5 @@
 Alrif capacitor bank: differential node capacitance per code and switch loss at 2 MHz
-.param code=3
+.param code=3 range=0
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4)}
@@ -26,6 +26,18 @@ Xwt0 t0 0 cparasitic c=30f
 Xwt1 t1 0 cparasitic c=30f
 Xwt2 t2 0 cparasitic c=30f
 
+* RANGE PIN, SHIFTER AND UNIT GATES
+Vrange range_source 0 {vddd*range}
+Rrange range_source range 1k
+Xup_r range r rb vddd vdd 0 levelup
+Xand_r0 r t0 r0 r0b vdd 0 andgate
+Xand_r1 r t1 r1 r1b vdd 0 andgate
+Xand_r2 r t2 r2 r2b vdd 0 andgate
+Xwr r 0 cparasitic c=30f
+Xwr0 r0 0 cparasitic c=30f
+Xwr1 r1 0 cparasitic c=30f
+Xwr2 r2 0 cparasitic c=30f
+
 * BIAS
 Xbias vdd 0 vbn vbcn vbp vbcp vcm bias_ok vdd 0 bias
 Cvcm vcm 0 10p
@@ -41,9 +53,9 @@ Xreturn_2b vcm vcm n3p n3n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xreturn_4a vcm vcm n3p n3n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xsense_2b n3n n3p n2p n2n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xsense_4a n3p n3n n4p n4n vcm vbn vbcn vbp vbcp vdd 0 gmcell
-Xc3 n3p n3n t0 t1 t2 0 capbank cnode=7.958p cpar=0.06p
-Xcl2 n2p n2n t0 t1 t2 0 capbank cnode=6.438p cpar=0.05p
-Xcl4 n4p n4n t0 t1 t2 0 capbank cnode=6.438p cpar=0.05p
+Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
+Xcl2 n2p n2n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
+Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
 XRn2 n2p n2n 0 rppd w=1u l=77u b=0   $ 20 kohm
 XRn4 n4p n4n 0 rppd w=1u l=77u b=0   $ 20 kohm
 Xwn3p n3p 0 cparasitic c=20f
@@ -57,18 +69,28 @@ Imiddlen 0 n3n dc 0 ac -0.5
 
 * MIDDLE BANK ALONE
 * Its plates have no DC path but rshunt, which is harmless to a capacitor.
-Xbank bankp bankn t0 t1 t2 0 capbank cnode=7.958p cpar=0.06p
+Xbank bankp bankn t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
 Ibankp 0 bankp dc 0 ac 0.5
 Ibankn 0 bankn dc 0 ac -0.5
 
 .control
+* OPERATING POINT
+* Gmin stepping and source stepping first, then a pseudo-transient with the
+* supplies ramped over 5 us, as in the filter's AC benches. With the range
+* section in place the plain solve failed at tt.
+optran 0 1 1 10n 20u 5u
 let pi2f = 2*pi*2e6
 set middle3 = 0
+set range0_code0 = 0
+set range0_code3 = 0
+set range0_code7 = 0
+foreach range 0 1
 foreach code 3 0 7
+  alterparam range=$range
   alterparam code=$code
   reset
 
-* SHIFTED TRIM LEVELS
+* SHIFTED TRIM AND RANGE LEVELS
 * A latch left between its states by the operating point would read as a
 * wrong code, so every line must lie within 10% of its rail.
   op
@@ -79,46 +101,90 @@ foreach code 3 0 7
   let error0 = abs(v(t0) - bits[0]*v(vdd))
   let error1 = abs(v(t1) - bits[1]*v(vdd))
   let error2 = abs(v(t2) - bits[2]*v(vdd))
-  let wrong = (error0 gt 0.1*v(vdd)) or (error1 gt 0.1*v(vdd)) or (error2 gt 0.1*v(vdd))
+  let errorr = abs(v(r) - $range*v(vdd))
+  let errorr0 = abs(v(r0) - $range*bits[0]*v(vdd))
+  let errorr1 = abs(v(r1) - $range*bits[1]*v(vdd))
+  let errorr2 = abs(v(r2) - $range*bits[2]*v(vdd))
+  let worst = vecmax(vector(error0, error1, error2, errorr, errorr0, errorr1, errorr2))
+  let wrong = worst gt 0.1*v(vdd)
   set wrong = $&wrong
   if $wrong
-    echo "error: trim lines at code $code are wrong"
+    echo "error: trim or range lines at range $range code $code are wrong"
   end
 
 * ADMITTANCE AT 2 MHZ
 * C = Im(Y)/(2 pi f), Y the differential current over the differential voltage.
+* reset first, because after a pseudo-transient operating point ngspice keeps
+* the sources at the start of the ramp.
+  reset
   ac lin 1 2meg 2meg
   let ymiddle = 0.5/(v(n3p) - v(n3n))
   let ybank = 0.5/(v(bankp) - v(bankn))
   let cmiddle = imag(ymiddle)/pi2f*1e12
   let cbank = imag(ybank)/pi2f*1e12
   if $wrong = 0
-    echo "c_code{$code}_pf = $&cmiddle"
-    echo "bank_c_code{$code}_pf = $&cbank"
-    let design = 7.958*(0.754 + 0.082*$code)
-    let ratio = cmiddle/design
-    echo "c_code{$code}_ratio = $&ratio"
-    if $code = 3
-      let load = cmiddle - cbank
-      echo "load_c_pf = $&load"
-      set middle3 = $&cmiddle
-    end
-    if $code <> 3
-      if $middle3 > 0
-        let code_ratio = cmiddle/$middle3
-        echo "c_code{$code}_over_code3 = $&code_ratio"
+    if $range = 0
+      echo "c_code{$code}_pf = $&cmiddle"
+      echo "bank_c_code{$code}_pf = $&cbank"
+      let design = 7.958*(0.754 + 0.082*$code)
+      let ratio = cmiddle/design
+      echo "c_code{$code}_ratio = $&ratio"
+      if $code = 0
+        set range0_code0 = $&cmiddle
+      end
+      if $code = 3
+        let load = cmiddle - cbank
+        echo "load_c_pf = $&load"
+        set middle3 = $&cmiddle
+        set range0_code3 = $&cmiddle
+      end
+      if $code = 7
+        set range0_code7 = $&cmiddle
+      end
+      if $code <> 3
+        if $middle3 > 0
+          let code_ratio = cmiddle/$middle3
+          echo "c_code{$code}_over_code3 = $&code_ratio"
+        end
+      end
+      if $code = 7
+        let bank_q = imag(ybank)/real(ybank)
+        let node_q = imag(ymiddle)/real(ymiddle)
+        let esr = real(1/ybank)
+        echo "bank_q_code7 = $&bank_q"
+        echo "node_q_code7 = $&node_q"
+        echo "bank_esr_code7_ohm = $&esr"
       end
     end
-    if $code = 7
-      let bank_q = imag(ybank)/real(ybank)
-      let node_q = imag(ymiddle)/real(ymiddle)
-      let esr = real(1/ybank)
-      echo "bank_q_code7 = $&bank_q"
-      echo "node_q_code7 = $&node_q"
-      echo "bank_esr_code7_ohm = $&esr"
+
+* RANGE 1 AGAINST RANGE 0
+* Printed only where the range-0 run of the same code gave its figure.
+    if $range = 1
+      echo "c_range1_code{$code}_pf = $&cmiddle"
+      let reference = 0
+      if $code = 0
+        let reference = $range0_code0
+      end
+      if $code = 3
+        let reference = $range0_code3
+      end
+      if $code = 7
+        let reference = $range0_code7
+      end
+      if reference > 0
+        let range_ratio = cmiddle/reference
+        echo "range_ratio_code{$code} = $&range_ratio"
+      end
+      if $code = 7
+        let bank_q = imag(ybank)/real(ybank)
+        let esr = real(1/ybank)
+        echo "bank_q_range1_code7 = $&bank_q"
+        echo "bank_esr_range1_code7_ohm = $&esr"
+      end
     end
   end
   destroy all
+end
 end
 .endc
 .end

@@ -1,6 +1,7 @@
 * Alrif test fixture: supplies, control pins, signal source and ADC load
-.subckt fixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd vss
-+ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 tvdd=0 tvddd=0 ten=2u tramp=1u rsource=1k powered=0
+.subckt fixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd vss
++ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 range=0 trange=1 trange2=1 tvdd=0 tvddd=0 ten=2u tramp=1u
++ rsource=1k powered=0
 
 * SUPPLIES
 * dc values give the operating point of AC runs, the ramps give the transient.
@@ -26,6 +27,13 @@ Btrim1 trim1_source vss v = v(vddd_source)*bit1
 Rtrim1 trim1_source trim1 1k
 Btrim2 trim2_source vss v = v(vddd_source)*bit2
 Rtrim2 trim2_source trim2 1k
+
+* RANGE PIN
+* At range until trange, at the other range from trange to trange2, then back.
+Vrangectl rangectl vss dc {range} pwl(0 {range} {trange} {range} {trange+5n} {1-range} {trange2} {1-range}
++ {trange2+5n} {range})
+Brange range_source vss v = v(vddd_source)*v(rangectl)
+Rrange range_source range 1k
 Cok bias_ok vss 10f
 
 * SIGNAL SOURCE

@@ -5,8 +5,8 @@ Alrif function: gain of a 200 kHz tone from power-up
 .param dcm=0
 .option method=gear reltol=1e-4 klu
 
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
 
 .control
 save v(inp) v(inn) v(outp) v(outn)

@@ -4,8 +4,8 @@ Alrif differential output offset with the input at vcm
 .include benches/fixture.spice
 .param dcm=0
 
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture dcm={dcm} powered=1
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture dcm={dcm} powered=1
 
 .option method=gear klu
 

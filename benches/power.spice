@@ -4,8 +4,8 @@ Alrif power from vdd and vddd in transient
 .include benches/fixture.spice
 .option method=gear reltol=1e-4 klu
 
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture amp=0.3 freq=200k
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=200k
 
 .control
 save v(vdd) v(vddd) i(v.xfixture.vvdd) i(v.xfixture.vvddd)

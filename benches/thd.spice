@@ -5,8 +5,8 @@ Alrif THD at 300 mVpp differential and 200 kHz
 .param dcm=0
 .option method=gear reltol=1e-4 klu
 
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
 
 .control
 save v(outp) v(outn)
