@@ -2,10 +2,10 @@ Alrif rejection of 1 MHz ripple on vdd
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-.param dcm=0 acvdd=1 acin=0
+.param dcm=0 acvdd=1 acin=0 range=0
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acvdd={acvdd} acin={acin} dcm={dcm} powered=1
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acvdd={acvdd} acin={acin} dcm={dcm} range={range} powered=1
 
 .option method=gear klu
 
@@ -35,5 +35,25 @@ reset
 ac lin 1 1meg 1meg
 let signal = 20*log10(mag(v(outp) - v(outn)))
 echo "signal_1mhz_db = $&signal"
+
+* RANGE 1
+* 1 MHz is the corner at range 1, so the signal path is checked at 500 kHz.
+alterparam range=1
+alterparam acvdd=1
+alterparam acin=0
+reset
+ac lin 1 1meg 1meg
+let differential = mag(v(outp) - v(outn))
+let common = mag((v(outp) + v(outn))/2)
+let psrr = -20*log10(differential)
+let cmgain = 20*log10(common)
+echo "psrr_range1_1mhz_db = $&psrr"
+echo "cm_gain_range1_1mhz_db = $&cmgain"
+alterparam acvdd=0
+alterparam acin=1
+reset
+ac lin 1 500k 500k
+let signal = 20*log10(mag(v(outp) - v(outn)))
+echo "signal_500k_range1_db = $&signal"
 .endc
 .end

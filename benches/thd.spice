@@ -1,16 +1,18 @@
-Alrif THD at 300 mVpp differential and 200 kHz
+Alrif THD at 300 mVpp differential, 200 kHz at range 0 and 100 kHz at range 1
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-.param dcm=0
+.param dcm=0 range=0
+.param freq = {200k/(1 + range)}
+.csparam tstop = {10u + 4/freq + 2u}
 .option method=gear reltol=1e-4 klu
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=200k dcm={dcm}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq={freq} dcm={dcm} range={range}
 
 .control
 save v(outp) v(outn)
-tran 5n 32u 10u 5n
+tran 5n $&tstop 10u 5n
 wrdata thd_record.txt v(outp) v(outn)
 .endc
 .end
