@@ -1,6 +1,6 @@
 * Alrif test fixture: supplies, control pins, signal source and ADC load
 .subckt fixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd vss
-+ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 range=0 trange=1 trange2=1 tvdd=0 tvddd=0 ten=2u tramp=1u
++ amp=0 freq=200k dcm=0 acin=0 acvdd=0 code=3 range=0 trange=1 trange2=2 tvdd=0 tvddd=0 ten=2u tramp=1u
 + rsource=1k powered=0
 
 * SUPPLIES
