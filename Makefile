@@ -46,7 +46,8 @@ layout:
 extracted: layout
 	sed '/^extracted = /d' signoff/gmcell.toml > build/gmcell_extract.toml
 	$(SIGNOFF) extract build/gmcell_extract.toml gmcell
-	$(PYTHON) layout/merge_fingers.py build/extracted/gmcell.spice build/extracted/gmcell_merged.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/gmcell.spice build/extracted/gmcell_merged.spice \
+		--probe build/extracted/gmcell_probe.spice
 
 layout-png: layout
 	$(PYTHON_EXE) layout/gmcell_png.py

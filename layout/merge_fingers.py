@@ -131,10 +131,86 @@ def merge(lines, source="netlist"):
     return merged, sum(1 for entry in entries if entry[1]), len(groups)
 
 
+# PROBE COPY
+def regated(statement, gate):
+    """The device statement with its gate word replaced"""
+    pieces = re.split(r"(\s+)", statement[0].rstrip("\n"))
+    if len(pieces) > 4:
+        pieces[4] = gate
+        return ["".join(pieces) + "\n"] + [line if line.endswith("\n") else line + "\n" for line in statement[1:]]
+    words = words_of(statement)
+    return [" ".join(words[:2] + [gate] + words[3:]) + "\n"]
+
+
+def probe_copy(lines, net, source="netlist"):
+    """The netlist with the gates of a mirror's outputs moved off its diode's net, both nets on ports"""
+    gate = f"{net}_gate"
+    entries, scope = [], None
+    for first, statement in statements(lines):
+        words = words_of(statement)
+        head = words[0].lower() if words else ""
+        if head == ".subckt":
+            scope = first
+        entries.append((first, statement, words, scope))
+        if head == ".ends":
+            scope = None
+
+    def nets(words):
+        return {word.lower() for word in words[1:] if "=" not in word}
+
+    if not any(net.lower() in nets(words) for _, _, words, _ in entries if words and words[0][:1] not in "*."):
+        raise NetlistError(f"{source}: no net {net}")
+
+    # Mirror devices
+    diodes, outputs = [], []
+    for first, statement, words, scope in entries:
+        if words[:1] and words[0][:1].lower() in "xm" and any(word.lower() in MOS_MODELS for word in words):
+            device = Finger(words, f"{source}:{first}")
+            if device.gate.lower() != net.lower():
+                continue
+            on_net = net.lower() in (device.drain.lower(), device.source.lower())
+            (diodes if on_net else outputs).append(first)
+    if len(diodes) != 1 or len(outputs) != 2:
+        raise NetlistError(
+            f"{source}: expected one diode and two mirror outputs with their gates on {net}, "
+            f"found {len(diodes)} and {len(outputs)}"
+        )
+
+    scopes = {scope for first, _, _, scope in entries if first in diodes + outputs}
+    if scopes == {None}:
+        raise NetlistError(f"{source}: the mirror on {net} is not inside a subcircuit")
+    if len(scopes) != 1:
+        raise NetlistError(f"{source}: the mirror on {net} spans more than one subcircuit")
+    cell = scopes.pop()
+
+    # Subcircuit with both ends on ports
+    copy = []
+    for first, statement, words, scope in entries:
+        if scope != cell:
+            copy.extend(line if line.endswith("\n") else line + "\n" for line in statement)
+        elif first == cell:
+            end = next((index for index, word in enumerate(words) if "=" in word or word.lower() == "params:"), len(words))
+            ports = {word.lower() for word in words[2:end]}
+            if net.lower() in ports:
+                raise NetlistError(f"{source}: {net} is already a port of {words[1]}")
+            if any(gate.lower() in nets(other) for _, _, other, place in entries if place == cell):
+                raise NetlistError(f"{source}: {words[1]} already has a net {gate}")
+            copy.append(" ".join([words[0], words[1] + "_probe", *words[2:end], net, gate, *words[end:]]) + "\n")
+        elif first in outputs:
+            copy.extend(regated(statement, gate))
+        elif words[:1] and words[0].lower() == ".ends" and len(words) > 1:
+            copy.append(" ".join([words[0], words[1] + "_probe", *words[2:]]) + "\n")
+        else:
+            copy.extend(line if line.endswith("\n") else line + "\n" for line in statement)
+    return copy
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Merge the parallel MOS fingers of an extracted netlist")
     parser.add_argument("input")
     parser.add_argument("output")
+    parser.add_argument("--probe", metavar="OUTPUT", help="also write a copy with the mirror gates split off the diode net")
+    parser.add_argument("--split", metavar="NET", default="xcmfb_ref", help="the diode net of the mirror (default xcmfb_ref)")
     args = parser.parse_args(argv)
 
     try:
@@ -143,13 +219,19 @@ def main(argv=None):
         if not any(line.strip() for line in lines):
             raise NetlistError(f"{args.input}: empty")
         merged, fingers, devices = merge(lines, args.input)
+        probe = probe_copy(merged, args.split, args.input) if args.probe else None
         with open(args.output, "w") as handle:
             handle.writelines(merged)
+        if probe:
+            with open(args.probe, "w") as handle:
+                handle.writelines(probe)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
     print(f"{args.input}: {fingers} fingers, {devices} devices", file=sys.stderr)
+    if probe:
+        print(f"{args.probe}: mirror gates on {args.split}_gate", file=sys.stderr)
     return 0
 
 

@@ -155,3 +155,85 @@ def test_missing_input(tmp_path):
 @pytest.mark.parametrize("text, expected", [("1.5u", 1.5e-6), ("0.27076n", 0.27076e-9), ("2meg", 2e6), ("1e-15", 1e-15), ("3", 3.0)])
 def test_numbers(text, expected):
     assert number(text) == pytest.approx(expected)
+
+
+# PROBE COPY
+def split(tmp_path, cases, name, *options):
+    merged, probe = tmp_path / "merged.spice", tmp_path / "probe.spice"
+    result = subprocess.run(
+        [sys.executable, str(SCRIPT), str(cases / name), str(merged), "--probe", str(probe), *options],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+    return result, merged, probe
+
+
+def nets(lines):
+    found = set()
+    for line in lines:
+        words = line.lstrip("+").split()
+        if words and words[0][:1] not in "*.":
+            found.update(word for word in words[1:] if "=" not in word)
+    return found
+
+
+def test_probe_split(tmp_path, cases):
+    result, merged, probe = split(tmp_path, cases, "probe_cell.spice")
+    assert result.returncode == 0, result.stderr
+    before, after = merged.read_text().splitlines(), probe.read_text().splitlines()
+    assert len(before) == len(after)
+    changed = [(old, new) for old, new in zip(before, after) if old != new]
+    assert [old.split()[0] for old, _ in changed] == [".subckt", "X2", "X3", ".ends"]
+
+    header, output_p, output_n, ends = (new for _, new in changed)
+    assert header == ".subckt cmfb_probe outp outn vcm loadp loadn vbn vdd vss xcmfb_ref xcmfb_ref_gate"
+    assert output_p.split()[1:5] == ["vdd", "xcmfb_ref_gate", "loadp", "vdd"]
+    assert output_n.split() == ["X3", "loadn", "xcmfb_ref_gate"]
+    assert ends == ".ends cmfb_probe"
+    for old, new in changed[1:3]:
+        assert old.replace("xcmfb_ref", "xcmfb_ref_gate") == new
+
+
+def test_probe_one_new_net(tmp_path, cases):
+    result, merged, probe = split(tmp_path, cases, "probe_cell.spice")
+    assert result.returncode == 0, result.stderr
+    after = probe.read_text().splitlines()
+    assert nets(after) - nets(merged.read_text().splitlines()) == {"xcmfb_ref_gate"}
+    on_gate = [line.split()[0] for line in after if "xcmfb_ref_gate" in line.split()]
+    assert on_gate == [".subckt", "X2", "X3"]
+
+
+def test_probe_diode_keeps_reference(tmp_path, cases):
+    result, merged, probe = split(tmp_path, cases, "probe_cell.spice")
+    assert result.returncode == 0, result.stderr
+    after = probe.read_text().splitlines()
+    diode = [line for line in after if line.startswith("X0 ")]
+    assert diode[0].split()[:5] == ["X0", "vdd", "xcmfb_ref", "xcmfb_ref", "vdd"]
+    on_reference = [line.split()[0] for line in after if "xcmfb_ref" in line.split()]
+    assert on_reference == [".subckt", "X0", "X5", "Cw0", "Cw1", "Cw2", "Cw3", ".subckt", "Cw0"]
+
+
+def test_probe_leaves_merge_alone(tmp_path, cases):
+    _, merged, _ = split(tmp_path, cases, "probe_cell.spice")
+    plain = tmp_path / "plain.spice"
+    assert run(cases / "probe_cell.spice", plain).returncode == 0
+    assert merged.read_text() == plain.read_text()
+
+
+@pytest.mark.parametrize(
+    "name, options, message",
+    [
+        ("probe_no_ref.spice", (), "no net xcmfb_ref"),
+        ("probe_cell.spice", ("--split", "xcmfb_bias"), "no net xcmfb_bias"),
+        ("probe_no_mirror.spice", (), "two mirror outputs with their gates on xcmfb_ref, found 1 and 1"),
+        ("probe_ref_port.spice", (), "xcmfb_ref is already a port of cmfb"),
+        ("fingers_pair.spice", ("--split", "d"), "found 0 and 0"),
+    ],
+)
+def test_probe_bad_input(tmp_path, cases, name, options, message):
+    result, merged, probe = split(tmp_path, cases, name, *options)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert not merged.exists() and not probe.exists()

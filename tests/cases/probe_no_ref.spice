@@ -1,0 +1,8 @@
+* cmfb, extracted by Magic
+.subckt cmfb outp outn vcm loadp loadn vbn vdd vss
+X0 vdd xcmfb_bias xcmfb_bias vdd sg13_hv_pmos ad=0.95p pd=6.52u as=0.95p ps=6.52u w=5u l=1u pre_layout=0
+X1 vdd xcmfb_bias loadp vdd sg13_hv_pmos ad=0.95p pd=6.52u as=0.95p ps=6.52u w=5u l=1u pre_layout=0
+X2 vdd xcmfb_bias loadn vdd sg13_hv_pmos ad=0.95p pd=6.52u as=0.95p ps=6.52u w=5u l=1u pre_layout=0
+X3 xcmfb_bias vcm xcmfb_ra vss sg13_hv_nmos ad=0.475p pd=3.26u as=0.85p ps=6.36u w=2.5u l=1u pre_layout=0
+Cw0 loadn xcmfb_bias 7.009e-16
+.ends cmfb
