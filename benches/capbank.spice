@@ -68,7 +68,11 @@ Imiddlep 0 n3p dc 0 ac 0.5
 Imiddlen 0 n3n dc 0 ac -0.5
 
 * MIDDLE BANK ALONE
-* Its plates have no DC path but rshunt, which is harmless to a capacitor.
+* Held at vcm through 1 Mohm on each side, because the range switches of a
+* floating bank leave the operating point undefined. The resistors' 0.5 uS of
+* differential conductance is taken off its admittance.
+Rbankp vcm bankp 1meg
+Rbankn vcm bankn 1meg
 Xbank bankp bankn t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
 Ibankp 0 bankp dc 0 ac 0.5
 Ibankn 0 bankn dc 0 ac -0.5
@@ -77,7 +81,7 @@ Ibankn 0 bankn dc 0 ac -0.5
 * OPERATING POINT
 * Gmin stepping and source stepping first, then a pseudo-transient with the
 * supplies ramped over 5 us, as in the filter's AC benches. With the range
-* section in place the plain solve failed at tt.
+* section in place the plain solve failed on some codes.
 optran 0 1 1 10n 20u 5u
 let pi2f = 2*pi*2e6
 set middle3 = 0
@@ -119,7 +123,7 @@ foreach code 3 0 7
   reset
   ac lin 1 2meg 2meg
   let ymiddle = 0.5/(v(n3p) - v(n3n))
-  let ybank = 0.5/(v(bankp) - v(bankn))
+  let ybank = 0.5/(v(bankp) - v(bankn)) - 0.5e-6
   let cmiddle = imag(ymiddle)/pi2f*1e12
   let cbank = imag(ybank)/pi2f*1e12
   if $wrong = 0

@@ -73,14 +73,14 @@ XCrf2 rfm rfp cap_cmim w={sqrt(crangehalf/1.5e-3)} l={sqrt(crangehalf/1.5e-3)}
 * PLATE CLAMPS
 * Each plate of an open range part is held at vss, so no node floats on
 * leakage alone; the operating point fails without them.
-XKfp rfp rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; holds DC only
-XKfm rfm rb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKp0 rp0 r0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKm0 rm0 r0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKp1 rp1 r1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKm1 rm1 r1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKp2 rp2 r2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
-XKm2 rm2 r2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
+XKfp rfp rb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u ; a weak clamp left the operating point to transient fallbacks
+XKfm rfm rb vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKp0 rp0 r0b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKm0 rm0 r0b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKp1 rp1 r1b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKm1 rm1 r1b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKp2 rp2 r2b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
+XKm2 rm2 r2b vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u
 
 * RANGE BIT 0
 * One switch pair a bit, sized with its units.
