@@ -236,6 +236,97 @@ Failures met while the first circuit was brought up, with their cause and fix.
   supervisor until VDD is within 3.0 to 3.6 V. The rows bias_ok_rise_vdd and
   bias_ok_fall_vdd hold only that bias_ok is high over the whole supply range.
 
+## Range section of the banks
+
+- The range section is floating: each part is two antiparallel cap_cmim halves
+  between two plates, with an NMOS from each plate to its side of the node.
+  The switches sit at the node common mode with VDD on the gate. A 10 um
+  switch read 899 ohm at 1.59 V (ss, 125 C, body at vss) and 1525 ohm at
+  1.75 V, so the fixed range part of C3 (6.0 pF) has 80 um a side: Ron C of
+  2 x 112 ohm x 6.0 pF = 1.35 ns at 1.59 V. Every other part scales its switch
+  with its capacitance, so all parts have the same Ron C.
+- The first range section left the plates of an open part on leakage alone.
+  With KLU the first operating point of the capbank bench failed gmin and
+  source stepping at tt, and the later ones converged. Each plate now has a
+  clamp to vss driven by the part's complement (rb, or rkb from the range
+  gate). A 0.5 um clamp still sent some mismatch samples of psrr to the
+  pseudo-transient (76 s against 23 s); a 4 um clamp converged by gmin
+  stepping in the same sample.
+- The capbank bench then read the code-0 capacitance at code 3 (6.07 pF) with
+  no error. Its operating point had gone through the pseudo-transient, which
+  leaves the sources at the start of its ramp, and the AC pass that followed
+  without a reset ran at trim pins of 0 V. The check of the trim lines used the
+  operating point, not the AC pass, so it did not see it. Every AC pass of the
+  bench now starts from a reset.
+- The lone middle bank of the capbank bench has no DC path, and at range 1 its
+  switches joined the floating plates and node into one island whose voltage
+  the solver could not find. Each side is held at vcm through 1 Mohm, and the
+  0.5 uS of differential conductance is taken off the measured admittance.
+- With the range section and its gates in place, dynamic gmin, true gmin and
+  source stepping of the cmfb_loop deck all failed at tt, and each operating
+  point took 60 to 70 s in the pseudo-transient instead of 5 s. With the range
+  lines tied to the rails it converged, so the AND gates' chain of gain stages
+  behind the level shifter is the cause. `.nodeset` of the three range unit
+  lines at 0 V fixes it there. The capbank bench kept failing on some codes
+  with the nodeset as well, so it runs each operating point through the
+  pseudo-transient where gmin and source stepping fail, which costs it about
+  1.5 minutes at tt and 3.5 at ss_cold, against 25 s before the range section.
+- The range part stands for the fixed part and every node parasitic, so the
+  range-1 capacitance is twice the range-0 one. The off switches add about
+  0.0036 Cnode of differential stray at range 0, which is taken off the fixed
+  part. A range unit of exactly 0.082 Cnode added 2.6% more than a trim unit,
+  whose off strays are part of its step, so the range-1 corner ratio rose from
+  2.003 at code 0 to 2.013 at code 7. The range unit is now 0.080 Cnode and the
+  range fixed part 0.0066 Cnode below the range-0 total, and the capbank bench
+  reads 2.000 to 2.001 at codes 0, 3 and 7 at tt and ss_cold.
+- The fixture's range pin first had both edges at 1 s by default, and ngspice
+  warned of PWL time points that do not increase. The second edge now
+  defaults to 2 s.
+
+## Common-mode loops broken inside the extracted cell
+
+- The probe at the cell pins saw no loop, because each CMFB senses and drives
+  the same pins. Its reading was the ratio of the cells' common-mode admittance
+  to the node's, which adds phase lead at crossover. `make extracted` now also
+  writes a probe copy of the merged netlist (gmcell_probe), in which the gates
+  of the two mirror outputs that feed the loads are split off the reference
+  diode and both nets are ports. The cmfb_loop bench joins the split ends of
+  every cell on a node and reads Tian's loop gain across one probe, at code 0
+  and both ranges. The admittance ratio stays as admittance_pm_deg.
+- The range is changed in that bench by `alter` on the fixture's range source,
+  not by alterparam and reset, because a reset dropped the nodeset and the
+  operating point then came from the pseudo-transient, which gave no loop gain
+  at range 0.
+- Worst margin of each corner, node n1 at range 0 in every new case:
+
+| Corner | Admittance ratio at the pins (deg) | Loop broken inside the cell (deg) |
+|---|---|---|
+| tt | 82.7 | 76.5 |
+| ss_cold | 85.0 | 80.2 |
+| ss_hot | 83.6 | 77.4 |
+| ff_cold | 80.8 | 74.0 |
+| ss_hot_lowres | 80.3 | 72.4 |
+
+  The old column is the CI run of commit 7d4ae62. The new one is `signoff sim
+  signoff/alrif.toml cmfb_loop` on the working tree with the range section. At
+  n1 the admittance ratio read 6 to 12 deg more than the loop itself. Range 1
+  reads 1.5 to 2.5 deg more than range 0, because the range switches add
+  common-mode capacitance and lower the crossover.
+
+## Noise bench run time
+
+- The noise bench took 21 CPU-minutes over the five corners, 11 at ss_cold.
+  Almost all of it was operating points: every `reset` dropped the optran
+  setting, and the next operating point tried plain Newton and then gmin
+  stepping from where it failed, about 3.5 minutes each at ss_cold. The sweep
+  itself costs about 2 ms a point.
+- The filter's operating point is now solved once. The signal gain is taken
+  from the same noise analysis (half of onoise over inoise, because the second
+  source mirrors the first), and the rppd check runs last with the filter's
+  supplies at 0 V. Every figure came out the same to six digits at all five
+  corners (vn_uvrms 126.623 uV at tt, 116.224 at ss_cold), and the bench takes
+  about 42 s of CPU time in all.
+
 ## Open points of the first cut
 
 - vcm reaches 1.59 V at ss_hot_lowres against the 1.6 V row.
