@@ -3,6 +3,7 @@ Alrif rejection of 1 MHz ripple on vdd
 .include cells/alrif.spice
 .include benches/fixture.spice
 .param dcm=0 acvdd=1 acin=0 range=0
+.csparam selected_range={range}
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acvdd={acvdd} acin={acin} dcm={dcm} range={range} powered=1
@@ -16,8 +17,10 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 * up. The plain Newton try is skipped: gmin stepping that starts from its failed
 * end took 56 s at ss_cold, against 6 s from the start.
 * Each analysis starts from reset, because ngspice keeps the sources at the
-* start of the ramp after a pseudo-transient.
+* start of the ramp after a pseudo-transient. A reset also drops the optran
+* setting, so it is given again after every reset.
 optran 0 1 1 10n 20u 5u
+
 * RIPPLE ON VDD
 ac lin 1 1meg 1meg
 let differential = mag(v(outp) - v(outn))
@@ -28,32 +31,21 @@ echo "psrr_1mhz_db = $&psrr"
 echo "cm_gain_1mhz_db = $&cmgain"
 
 * SIGNAL GAIN AT THE SAME OPERATING POINT
-* A filter that is off rejects every ripple, so the signal path is measured too.
+* A filter that is off rejects every ripple, so the signal path is measured
+* too: at 1 MHz at range 0, and at 500 kHz at range 1, where 1 MHz is the
+* corner.
 alterparam acvdd=0
 alterparam acin=1
 reset
-ac lin 1 1meg 1meg
-let signal = 20*log10(mag(v(outp) - v(outn)))
-echo "signal_1mhz_db = $&signal"
-
-* RANGE 1
-* 1 MHz is the corner at range 1, so the signal path is checked at 500 kHz.
-alterparam range=1
-alterparam acvdd=1
-alterparam acin=0
-reset
-ac lin 1 1meg 1meg
-let differential = mag(v(outp) - v(outn))
-let common = mag((v(outp) + v(outn))/2)
-let psrr = -20*log10(differential)
-let cmgain = 20*log10(common)
-echo "psrr_range1_1mhz_db = $&psrr"
-echo "cm_gain_range1_1mhz_db = $&cmgain"
-alterparam acvdd=0
-alterparam acin=1
-reset
-ac lin 1 500k 500k
-let signal = 20*log10(mag(v(outp) - v(outn)))
-echo "signal_500k_range1_db = $&signal"
+optran 0 1 1 10n 20u 5u
+if selected_range eq 0
+  ac lin 1 1meg 1meg
+  let signal = 20*log10(mag(v(outp) - v(outn)))
+  echo "signal_1mhz_db = $&signal"
+else
+  ac lin 1 500k 500k
+  let signal = 20*log10(mag(v(outp) - v(outn)))
+  echo "signal_500k_db = $&signal"
+end
 .endc
 .end

@@ -8,8 +8,10 @@ first review; rows R2-1 to R2-5 from a second reading of the plan and the
 specification; rows R3-1 to R3-8 from the review of the drawn cell, the model
 and the logic, and from the bring-up of the drawn cell; rows R4-1 to R4-3 from a
 review of the built model and control logic, in which the reviewer ran its own
-Icarus testbenches and OpenSTA on the routed block. No limit of the
-specification was eased for any of them.
+Icarus testbenches and OpenSTA on the routed block; rows R5-1 and R5-2 from a
+review of the landed design, and rows R6-1 to R6-5 from a review of the plan
+for the second corner and the drawn banks, bias and buffer, both by reading and
+hand calculation. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +233,75 @@ specification was eased for any of them.
        high without en. A zero-delay simulation cannot resolve the two flops
        differently, so the case itself was shown only by the review's timed
        model of the old RTL.
+   * - R5-1
+     - serious
+     - cmfb_loop's probe stood between the cells' output pins and the node, but
+       each CMFB senses and drives those pins, so no loop passed the probe. It
+       read the ratio of the cells' common-mode admittance to the node's, whose
+       phase lead overstated the margin (91.6 deg at ss_cold, 87.0 deg at n1 at
+       tt against 77.5 deg from a break inside the schematic cell).
+     - ``make extracted`` also writes a probe copy of the merged netlist with
+       the gates of the two mirror outputs that feed the loads on a port of
+       their own. The bench joins the split ends of every cell on a node and
+       puts one Tian probe between them, every node at code 0, at both ranges.
+       The admittance ratio is printed as ``admittance_pm_deg``. The old and new
+       margins are side by side in doc/design_notes.md.
+     - Locked row ``cmfb_stability``, every corner, both ranges;
+       ``tests/test_merge_fingers.py`` for the split.
+   * - R5-2
+     - serious
+     - The psrr row was met on a matched netlist, which makes almost no
+       differential output from supply ripple, so it could not fail. Mismatch
+       ran only at tt and ss_hot, while the least nominal rejection and the
+       largest supply-to-common-mode gain are at ss_cold.
+     - PSRR under mismatch at every corner, 10 samples each; the datasheet
+       quotes the least value over the mismatch runs beside the matched one.
+     - Project rows ``psrr_mismatch`` and ``psrr_range1_mismatch``, every
+       corner, 10 samples.
+   * - R6-1
+     - serious
+     - Once the banks and the bias are drawn, fault_circuit and
+       fault_circuit_model only change the LVS reference, and the faults check
+       fails.
+     - The two faults move to patches of the drawing scripts with a build that
+       redraws. This belongs to the drawn banks and bias of the next step; in
+       this step both blocks are still schematic and both faults still move
+       their rows. The range step plants fault_range (bits 0 and 1 of the
+       range gates swapped).
+     - fault_range, caught by ``range_ratio``; the two circuit faults in the
+       next step.
+   * - R6-2
+     - serious
+     - fc_trim_boundary's scale is read only by the schematic bank's fixed part,
+       so on drawn banks the row would run the plain ss_hot case.
+     - The scale leaves the bank as kit capacitors across the nodes in the
+       drawn-bank step. In this step the bank is schematic, and the same scale
+       is held at range 1 too.
+     - ``fc_trim_boundary``, ``fc_trim_boundary_code`` and
+       ``fc_trim_boundary_range1`` at ss_hot; the move of the scale in the next
+       step.
+   * - R6-3
+     - serious
+     - A ring of full dummy units round each bank would take the five banks to
+       about 225 pF of MIM against the area budget.
+     - The dummy ring is narrow strips or metal, in the drawn-bank step. The
+       schematic banks hold 114.6 pF of MIM (doc/mim_area.py).
+     - The drawn banks' area in the next step.
+   * - R6-4
+     - serious
+     - Range 1 at every corner of every bench adds about 48 CPU-minutes and
+       every whole-filter run grows 10 to 20%, about 180 CPU-minutes in all.
+     - Range 1's 100 kHz gain comes from the range-change transient; THD at
+       range 1 at tt and ss_cold; noise at range 1 at tt; the noise bench
+       solves its operating point once (21 to under 1 CPU-minute).
+     - doc/ci_time.md, from the clean-clone CI run.
+   * - R6-5
+     - serious
+     - The signal-path guards of psrr and noise hold the gain at 1 MHz, which is
+       the corner at range 1, so they either fail there or let a dead filter
+       pass.
+     - Range 1's guards are at 500 kHz, within 1 dB.
+     - Rows ``psrr_signal_path_range1`` and ``noise_signal_path_range1``.
 
 The review of the built model and logic found sound, by simulation: the control
 sequences (reset, en_req pulses shorter than a clock, trim loads held or given

@@ -56,6 +56,24 @@ DATASHEET = [
     "model_fc", "model_fc_code0", "model_fc_code7", "model_dc_gain", "model_dc_gain_match",
 ]
 
+# Rows of the datasheet's electrical characteristics at range 1.
+DATASHEET_RANGE1 = [
+    "fc_range1", "range_ratio", "dc_gain_range1", "atten_5mhz_range1", "psrr_range1", "psrr_signal_path_range1",
+    "range_gain_up", "range_gain_down", "range_settle_up", "range_settle_down", "range_cm_excursion_up",
+    "range_cm_excursion_down", "thd_range1", "noise_range1", "power_range1", "bank_range_ratio_code3",
+    "model_fc_range1",
+]
+
+
+def plain_corner(where, corners, swept=()):
+    """The corner of a value taken at a plain corner, or at one with only the given deck parameters set."""
+    corner, *parameters = where.split()
+    if corner not in corners:
+        return None
+    if all(parameter in swept for parameter in parameters):
+        return corner
+    return None
+
 
 def netlist(spec, record, drawn):
     # signoff marks a figure schematic while any block stays schematic, so the
@@ -171,21 +189,23 @@ def summary_table(records, specs, pending, run, drawn):
         print(f"| {name} | {limit(spec)} | no value | | | pending: {reason} | | {run} |")
 
 
-def datasheet_table(records, specs, pending, run, drawn, corners):
-    """Least, typical (tt) and largest value of each row over the plain corners, without samples or swept parameters."""
+def datasheet_table(records, specs, pending, run, drawn, corners, names=DATASHEET, swept=()):
+    """Least, typical (tt) and largest value of each row over the plain corners, without samples or swept
+    parameters other than those in swept (such as range=1)."""
     print("| Parameter | Row | Min | Typ | Max | Unit | Netlist | Run |")
     print("|---|---|---|---|---|---|---|---|")
-    for name in DATASHEET:
+    for name in names:
         if name not in specs:
             raise SystemExit(f"datasheet row {name} is not in the configuration")
-        group = [record for record in records if record["row"] == name and record["where"] in corners]
+        group = [record for record in records
+                 if record["row"] == name and plain_corner(record["where"], corners, swept)]
         if not group:
             if f"alrif:spec:{name}" in pending:
                 continue
             raise SystemExit(f"row {name} has no value at a plain corner")
         spec = specs[name]
         values = [record["value"] for record in group]
-        typical = [record["value"] for record in group if record["where"] == "tt"]
+        typical = [record["value"] for record in group if plain_corner(record["where"], corners, swept) == "tt"]
         typical = f"{typical[0]:.4g}" if typical else ""
         unit = group[0]["unit"]
         about = spec.get("about", name)
@@ -246,6 +266,7 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default="signoff run")
     parser.add_argument("--full", action="store_true", help="every value, corner by corner")
     parser.add_argument("--datasheet", action="store_true", help="least, typical and largest value over the corners")
+    parser.add_argument("--range1", action="store_true", help="the same over the corners, for the range-1 rows")
     parser.add_argument("--trim", action="store_true", help="code chosen at each corner")
     parser.add_argument("--corners", metavar="ROWS", help="comma-separated rows, one line a corner")
     args = parser.parse_args(argv)
@@ -267,6 +288,9 @@ def main(argv=None):
         trim_table(records, corner_names(ROOT / "signoff/alrif.toml"), args.run)
     elif args.datasheet:
         datasheet_table(records, specs, pending, args.run, drawn, corner_names(ROOT / "signoff/alrif.toml"))
+    elif args.range1:
+        datasheet_table(records, specs, pending, args.run, drawn, corner_names(ROOT / "signoff/alrif.toml"),
+                        DATASHEET_RANGE1, swept=("range=1", "range=1.0"))
     else:
         (full_table if args.full else summary_table)(records, specs, pending, args.run, drawn)
 

@@ -153,3 +153,39 @@ def test_corner_table_fails_on_a_missing_value(tmp_path):
     result = table(path, "test run", "--corners", "bias_ok_rise_vdd,bias_ok_fall_vdd")
     assert result.returncode != 0
     assert "tt has no value for bias_ok_fall_vdd" in result.stderr
+
+
+# DATASHEET AT RANGE 1
+def range1_rows():
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.DATASHEET_RANGE1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_range1_table_takes_range_runs(tmp_path, order):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{name},tt,1.0,,schematic" for name in range1_rows() if name not in ("thd_range1", "fc_range1")]
+    extra = ["thd_range1,tt range=1,-65.9,dBc,schematic", "thd_range1,ss_cold range=1,-60.1,dBc,schematic",
+             "fc_range1,ss_hot,0.94,MHz,schematic", "fc_range1,tt,0.99,MHz,schematic",
+             "fc_range1,ss_hot cscale=1.016,0.5,MHz,schematic", "fc_range1,tt sample 2,1.5,MHz,schematic"]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines + extra[::order]) + "\n")
+    result = table(path, "test run", "--range1")
+    assert result.returncode == 0, result.stderr
+    thd = [line for line in result.stdout.splitlines() if "| thd_range1 |" in line][0]
+    assert [field.strip() for field in thd.strip("|").split("|")][1:5] == ["thd_range1", "-65.9", "-65.9", "-60.1"]
+    fc = [line for line in result.stdout.splitlines() if "| fc_range1 |" in line][0]
+    assert [field.strip() for field in fc.strip("|").split("|")][1:5] == ["fc_range1", "0.94", "0.99", "0.99"]
+
+
+def test_range1_table_fails_without_a_range_value(tmp_path):
+    lines = ["row,where,value,unit,netlist"]
+    lines += [f"{name},tt,1.0,,schematic" for name in range1_rows() if name != "thd_range1"]
+    lines += ["thd_range1,tt dcm=0.1,-65.9,dBc,schematic"]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    result = table(path, "test run", "--range1")
+    assert result.returncode != 0
+    assert "thd_range1 has no value at a plain corner" in result.stderr

@@ -11,7 +11,9 @@ sensitivity to element errors. Every transconductor is the same fully
 differential cell of 50 uS, a source-degenerated NMOS pair with its own
 proportional CMFB. Each floating inductor is a gyrator of four cells around one
 capacitor bank. A 3-bit code switches capacitance at every node to trim the
-corner, and a pair of PMOS source followers drives the ADC. The datasheet is
+corner, and a pair of PMOS source followers drives the ADC. The range pin
+doubles every node capacitance at every code, which moves the corner to
+1.0 MHz with the same trim code. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
 ```
@@ -22,7 +24,7 @@ corner, and a pair of PMOS source followers drives the ADC. The datasheet is
           [gt1]                                                                   [gt5]
 
  bias (constant-gm, start-up, enable, vcm, bias_ok) -> vbn vbcn vbp vbcp vcm to every cell and the buffer
- levelup x4 (VDDD to VDD): en, trim[2:0]        leveldown x1 (VDD to VDDD): bias_ok
+ levelup x5 (VDDD to VDD): en, trim[2:0], range   andgate x3: range AND trim bit   leveldown x1 (VDD to VDDD): bias_ok
 ```
 
 ## Pins
@@ -34,6 +36,7 @@ corner, and a pair of PMOS source followers drives the ADC. The datasheet is
 | vcm | output | VDD | common-mode reference for the driving stage, high impedance, at most 10 pF |
 | en | input | VDDD | 1 runs the filter, 0 turns every current off |
 | trim2, trim1, trim0 | input | VDDD | capacitor code trim[2:0], 3 is nominal, a higher code lowers the corner |
+| range | input | VDDD | 0: corner 2.0 MHz; 1: corner 1.0 MHz, every node capacitance doubled at the same code |
 | bias_ok | output | VDDD | 1 while the bias runs, 0 while en = 0 or VDD is absent |
 | vdd | supply | | 3.0 to 3.6 V |
 | vddd | supply | | 1.08 to 1.32 V |

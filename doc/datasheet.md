@@ -21,7 +21,7 @@ with start-up sets every current and the common-mode reference vcm.
           [gt1]                                                                   [gt5]
 
  bias (constant-gm, start-up, enable, vcm, bias_ok) -> vbn vbcn vbp vbcp vcm to every cell and the buffer
- levelup x4 (VDDD to VDD): en, trim[2:0]        leveldown x1 (VDD to VDDD): bias_ok
+ levelup x5 (VDDD to VDD): en, trim[2:0], range   andgate x3: range AND trim bit   leveldown x1 (VDD to VDDD): bias_ok
 ```
 
 ## Pins
@@ -33,6 +33,7 @@ with start-up sets every current and the common-mode reference vcm.
 | vcm | output | VDD | common-mode reference for the driving stage, high impedance, at most 10 pF |
 | en | input | VDDD | 1 runs the filter, 0 turns every current off |
 | trim2, trim1, trim0 | input | VDDD | capacitor code trim[2:0], 3 is nominal, a higher code lowers the corner |
+| range | input | VDDD | 0: corner 2.0 MHz; 1: corner 1.0 MHz, every node capacitance doubled at the same code |
 | bias_ok | output | VDDD | 1 while the bias runs, 0 while en = 0 or VDD is absent |
 | vdd | supply | | 3.0 to 3.6 V |
 | vddd | supply | | 1.08 to 1.32 V |
