@@ -15,6 +15,8 @@ module logic_bench;
   localparam int BIAS_WAIT_CYCLES = 25000;    // 500 us
   localparam int ABSENT_CYCLES = 3000;        // 60 us, more than a start-up and a full count
   localparam real WATCHDOG_NS = 3.0e6;
+  localparam real RANGE_PHASE_MIN = 1.8;      // phase at range 1 over range 0, same code and tone
+  localparam real RANGE_PHASE_MAX = 2.2;
 
   // DUT AND MODEL
   logic       clk = 1'b0;
@@ -22,8 +24,10 @@ module logic_bench;
   logic       en_req = 1'b0;
   logic       trim_load = 1'b0;
   logic [2:0] trim_in = 3'd0;
+  logic       range_in = 1'b0;
   logic       en;
   logic [2:0] trim;
+  logic       range;
   logic       ready;
   logic       bias_ok;
   real        vdd = VDD_NOMINAL;
@@ -33,13 +37,13 @@ module logic_bench;
   real        outn;
 
   alrif_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .en_req(en_req), .trim_load(trim_load), .trim_in(trim_in),
-    .bias_ok(bias_ok), .en(en), .trim(trim), .ready(ready)
+    .clk(clk), .rst_n(rst_n), .en_req(en_req), .trim_load(trim_load), .trim_in(trim_in), .range_in(range_in),
+    .bias_ok(bias_ok), .en(en), .trim(trim), .range(range), .ready(ready)
   );
 
   alrif_model filter (
     .vdd(vdd), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .en(en), .trim(trim), .bias_ok(bias_ok)
+    .en(en), .trim(trim), .range(range), .bias_ok(bias_ok)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -111,9 +115,10 @@ module logic_bench;
     if (after_reset) begin
       if (bias_ok === 1'b1) bias_low_edges = 0;
       else bias_low_edges++;
-      if (is_unknown({en, trim, ready, bias_ok}) && !reported_unknown) begin
+      if (is_unknown({en, trim, range, ready, bias_ok}) && !reported_unknown) begin
         reported_unknown = 1'b1;
-        check(1'b0, $sformatf("unknown output after reset: en %b trim %b ready %b bias_ok %b", en, trim, ready, bias_ok));
+        check(1'b0, $sformatf("unknown output after reset: en %b trim %b range %b ready %b bias_ok %b",
+                              en, trim, range, ready, bias_ok));
       end
       if (ready === 1'b1 && en !== 1'b1 && !reported_ready_en) begin
         reported_ready_en = 1'b1;
@@ -137,9 +142,10 @@ module logic_bench;
     #1;
   endtask
 
-  task automatic load_trim(input logic [2:0] code);
+  task automatic load_trim(input logic [2:0] code, input logic doubled);
     at_negedge();
     trim_in = code;
+    range_in = doubled;
     trim_load = 1'b1;
     @(posedge clk);
     #1;
@@ -209,7 +215,7 @@ module logic_bench;
 
   // Lock-in measurement of the differential output against the input tone,
   // over whole periods.
-  task automatic measure_tone(output real gain_db, output real phase_deg);
+  task automatic measure_tone(input string label, output real gain_db, output real phase_deg);
     real in_phase, quadrature, angle, output_v;
     int samples;
     in_phase = 0.0;
@@ -227,23 +233,27 @@ module logic_bench;
     quadrature = 2.0 * quadrature / samples;
     gain_db = 20.0 * $log10($sqrt(in_phase * in_phase + quadrature * quadrature) / TONE_PEAK_V + 1.0e-30);
     phase_deg = $atan2(quadrature, in_phase) * 180.0 / PI;
+    $display("logic_bench: tone at 200 kHz, %s, range %b, code %0d, gain %0.4f dB, phase %0.3f deg",
+             label, range, trim, gain_db, phase_deg);
+    check(gain_db > -1.0 && gain_db < 1.0, $sformatf("%s: output tone gain %0.3f dB, not within 1 dB", label, gain_db));
+    check(phase_deg > -60.0 && phase_deg < 5.0, $sformatf("%s: output tone phase %0.1f deg, not -60 to 5", label, phase_deg));
   endtask
 
   // Counts outputs of the control and of the model that are X, Z or NaN.
-  task automatic count_unknown(inout bit [6:0] seen);
-    logic [4:0] bits;
-    bits = {en, trim, ready};
-    for (int k = 0; k < 5; k++) if (is_unknown(bits[k])) seen[k] = 1'b1;
-    if (is_unknown(bias_ok)) seen[5] = 1'b1;
-    if (outp != outp || outn != outn) seen[6] = 1'b1;
+  task automatic count_unknown(inout bit [7:0] seen);
+    logic [5:0] bits;
+    bits = {en, trim, range, ready};
+    for (int k = 0; k < 6; k++) if (is_unknown(bits[k])) seen[k] = 1'b1;
+    if (is_unknown(bias_ok)) seen[6] = 1'b1;
+    if (outp != outp || outn != outn) seen[7] = 1'b1;
   endtask
 
   // SEQUENCES
   initial begin : sequences
     bit seen;
-    bit [6:0] unknown;
+    bit [7:0] unknown;
     int count;
-    real gain_db, phase_deg;
+    real gain_db, phase_deg, first_gain_db, first_phase_deg, range0_phase_deg;
 
     // RESET
     #1 rst_n = 1'b0;
@@ -257,8 +267,8 @@ module logic_bench;
     #1;
     count_unknown(unknown);
     unknown_outputs = $countones(unknown);
-    check(en === 1'b0 && trim === 3'd3 && ready === 1'b0,
-          $sformatf("after reset en %b trim %b ready %b, not 0, 011, 0", en, trim, ready));
+    check(en === 1'b0 && trim === 3'd3 && range === 1'b0 && ready === 1'b0,
+          $sformatf("after reset en %b trim %b range %b ready %b, not 0, 011, 0, 0", en, trim, range, ready));
     after_reset = 1'b1;
     cycles(50);
     check(bias_ok === 1'b0, "bias_ok is not low while en is low");
@@ -272,25 +282,41 @@ module logic_bench;
     check(ready === 1'b0, "ready is high as en rises");
     expect_start("start");
     cycles(100);
-    measure_tone(gain_db, phase_deg);
-    $display("logic_bench: tone at 200 kHz, gain %0.4f dB, phase %0.3f deg", gain_db, phase_deg);
-    check(gain_db > -1.0 && gain_db < 1.0, $sformatf("output tone gain %0.3f dB, not within 1 dB", gain_db));
-    check(phase_deg > -60.0 && phase_deg < 5.0, $sformatf("output tone phase %0.1f deg, not -60 to 5", phase_deg));
+    measure_tone("start", first_gain_db, first_phase_deg);
 
     // TRIM LOAD WHILE RUNNING
     // A second load halfway through the count must start it again.
-    load_trim(3'd5);
+    load_trim(3'd5, 1'b0);
     check(trim === 3'd5, $sformatf("trim is %b after loading 101", trim));
     check(ready === 1'b0, "ready did not fall in the cycle of a trim load");
     cycles(SETTLE_CYCLES / 2);
     #1;
     check(ready === 1'b0, "ready rose within half a count of a trim load");
-    load_trim(3'd6);
+    load_trim(3'd6, 1'b0);
     check(trim === 3'd6, $sformatf("trim is %b after loading 110", trim));
     wait_ready(1'b1, SETTLE_CYCLES + 2, seen, count);
     check(seen && count == SETTLE_CYCLES,
           $sformatf("ready rose %0d edges after a trim load, not %0d", seen ? count : -1, SETTLE_CYCLES));
     check(bias_ok === 1'b1 && en === 1'b1, "en or bias_ok fell on a trim load");
+    cycles(100);
+    measure_tone("trimmed", gain_db, range0_phase_deg);
+
+    // RANGE LOAD WHILE RUNNING
+    // Only the range changes. Range 1 halves the corner, so at a tenth of it
+    // the tone's phase about doubles, which the model shows only if it sees the
+    // controller's range.
+    load_trim(3'd6, 1'b1);
+    check(trim === 3'd6 && range === 1'b1, $sformatf("trim %b range %b after loading 110 at range 1", trim, range));
+    check(ready === 1'b0, "ready did not fall in the cycle of a range load");
+    wait_ready(1'b1, SETTLE_CYCLES + 2, seen, count);
+    check(seen && count == SETTLE_CYCLES,
+          $sformatf("ready rose %0d edges after a range load, not %0d", seen ? count : -1, SETTLE_CYCLES));
+    check(bias_ok === 1'b1 && en === 1'b1, "en or bias_ok fell on a range load");
+    cycles(100);
+    measure_tone("range load", gain_db, phase_deg);
+    check(phase_deg > RANGE_PHASE_MAX * range0_phase_deg && phase_deg < RANGE_PHASE_MIN * range0_phase_deg,
+          $sformatf("tone phase %0.2f deg at range 1 against %0.2f deg at range 0, not %0.1f to %0.1f times",
+                    phase_deg, range0_phase_deg, RANGE_PHASE_MIN, RANGE_PHASE_MAX));
 
     // EN FALLING
     at_negedge();
@@ -301,17 +327,25 @@ module logic_bench;
     wait_bias(1'b0, 10, seen);
     check(seen, "bias_ok did not fall after en");
 
-    // TRIM LOAD WHILE EN IS LOW
-    load_trim(3'd2);
-    check(trim === 3'd2, $sformatf("trim is %b after loading 010 with en low", trim));
+    // TRIM AND RANGE LOAD WHILE EN IS LOW
+    load_trim(3'd2, 1'b0);
+    check(trim === 3'd2 && range === 1'b0, $sformatf("trim %b range %b after loading 010 at range 0 with en low", trim, range));
     wait_ready(1'b1, SETTLE_CYCLES + 100, seen, count);
-    check(!seen, "ready rose after a trim load with en low");
+    check(!seen, "ready rose after a trim and range load with en low");
+    load_trim(3'd3, 1'b0);
+    check(trim === 3'd3 && range === 1'b0, $sformatf("trim %b range %b after loading 011 at range 0 with en low", trim, range));
 
-    // START AFTER A TRIM LOAD WITH EN LOW
+    // START AFTER A LOAD WITH EN LOW
+    // The filter must run as it did at the first start, at code 3 and range 0.
     at_negedge();
     en_req = 1'b1;
     expect_start("restart");
-    check(trim === 3'd2, "trim changed on an en edge");
+    check(trim === 3'd3 && range === 1'b0, "trim or range changed on an en edge");
+    cycles(100);
+    measure_tone("restart", gain_db, phase_deg);
+    check($abs(gain_db - first_gain_db) < 0.01 && $abs(phase_deg - first_phase_deg) < 0.1,
+          $sformatf("tone after the restart %0.4f dB %0.3f deg, at the first start %0.4f dB %0.3f deg",
+                    gain_db, phase_deg, first_gain_db, first_phase_deg));
 
     // BIAS_OK DROPPING WHILE RUNNING
     // Two dips at different phases of the clock, each followed by a recovery.

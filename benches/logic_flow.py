@@ -184,7 +184,7 @@ def main():
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = environment("SIGNOFF_NETLIST")
 
-    # LOAD OF EN AND TRIM
+    # LOAD OF EN, TRIM AND RANGE
     cin_ff = levelup_capacitance(folder, header, netlist)
 
     # FLOW

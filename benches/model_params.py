@@ -15,7 +15,10 @@ DECKS = {
     "gmcell": (ROOT / "benches" / "gmcell.spice", ["gm_us", "rout_mohm", "gm_peak_us"]),
     "capbank": (
         ROOT / "benches" / "capbank.spice",
-        ["c_code0_pf", "c_code3_pf", "c_code7_pf", "bank_c_code0_pf", "bank_c_code7_pf", "bank_esr_code7_ohm"],
+        [
+            "c_code0_pf", "c_code3_pf", "c_code7_pf", "bank_c_code0_pf", "bank_c_code7_pf", "bank_esr_code7_ohm",
+            "range_ratio_code0", "range_ratio_code3", "range_ratio_code7", "bank_esr_range1_code7_ohm",
+        ],
     ),
     "buffer": (ROOT / "benches" / "buffer.spice", ["gain_db", "bandwidth_mhz", "output_cm_v"]),
     "bias": (ROOT / "benches" / "bias.spice", ["ok_delay_us"]),
@@ -43,6 +46,12 @@ PARAMETERS = [
     ("startup_us", "bias.ok_delay_us", lambda f: f["bias.ok_delay_us"]),
     ("vdd_rise_v", "supply_ramp.ok_rise_vdd_v", lambda f: f["supply_ramp.ok_rise_vdd_v"]),
     ("vdd_fall_v", "supply_ramp.ok_fall_vdd_v", lambda f: f["supply_ramp.ok_fall_vdd_v"]),
+    ("range_ratio", "capbank.range_ratio_code0, range_ratio_code3, range_ratio_code7, line at code 3",
+     lambda f: range_law(f)[0]),
+    ("range_ratio_slope", "capbank.range_ratio_code0, range_ratio_code3, range_ratio_code7, slope per code",
+     lambda f: range_law(f)[1]),
+    ("range_switch_ns", "capbank.bank_esr_range1_code7_ohm with bank_esr_code7_ohm, bank_c_code7_pf, "
+     "c_code7_pf and range_ratio_code7", lambda f: range_switch_time(f)),
 ]
 
 # Lines of ngspice's output that void a run.
@@ -105,6 +114,41 @@ def switch_resistance(figures):
     return 7 * esr * (c7 / (c7 - c0)) ** 2
 
 
+def range_law(figures):
+    """Least-squares line through the range-1 over range-0 ratio of the middle node
+    at codes 0, 3 and 7, as its value at code 3 and its slope per code. The ratio
+    drifts by 1 to 2% over the codes because the strays of the units that are off
+    are not doubled; that curve bends so little that the line stays within 0.2% of
+    it, and a line keeps the model's law as plain as its trim law."""
+    codes = np.array([0.0, 3.0, 7.0])
+    ratio = np.array([figures[f"capbank.range_ratio_code{code}"] for code in (0, 3, 7)])
+    if not np.all(ratio > 1):
+        raise ValueError(f"range ratio at codes 0, 3, 7 is {ratio.tolist()}, not above 1")
+    slope, offset = np.polyfit(codes, ratio, 1)
+    return offset + 3 * slope, slope
+
+
+def range_switch_time(figures):
+    """Ron C of the range section's switches in ns, the same for every part because each
+    switch is scaled with its part, from the bank alone at code 7 at both ranges. ESR C^2
+    is the sum of R C^2 over the switched parts while w R C is small, so the section adds
+    Ron C times its capacitance, which is the middle node's range-1 increase."""
+    c0 = figures["capbank.bank_c_code7_pf"]
+    added = (figures["capbank.range_ratio_code7"] - 1) * figures["capbank.c_code7_pf"]
+    esr0, esr1 = figures["capbank.bank_esr_code7_ohm"], figures["capbank.bank_esr_range1_code7_ohm"]
+    if not (c0 > 0 and added > 0):
+        raise ValueError(f"bank capacitance {c0:.6g} pF and range section {added:.6g} pF at code 7 are not positive")
+    if not (esr0 >= 0 and esr1 >= 0):
+        raise ValueError(f"bank ESR at code 7 is {esr0:.6g} ohm at range 0 and {esr1:.6g} ohm at range 1, below zero")
+    time = (esr1 * (c0 + added) ** 2 - esr0 * c0 ** 2) / added * 1e-3
+    if time < 0:
+        raise ValueError(
+            f"bank ESR at code 7 falls from {esr0:.6g} to {esr1:.6g} ohm at range 1, "
+            "less than the added capacitance alone explains"
+        )
+    return time
+
+
 def read_figures(text, names, source="log"):
     """The value of every name, each printed exactly once as 'name = number'."""
     values = {name: [] for name in names}
@@ -139,20 +183,24 @@ def compose(header, netlist, deck):
 
 
 def run_deck(folder, name, text):
-    """Run one deck in its own folder and return its output."""
+    """Run one deck in its own folder and return its standard output.
+
+    The two streams go to separate files: ngspice buffers its standard output
+    and not its messages, so one shared file can split a printed figure."""
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "run.sp"
     deck.write_text(text)
-    log = work / "run.log"
-    with open(log, "w") as output:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=output, stderr=subprocess.STDOUT)
+    log, messages = work / "run.log", work / "run.err"
+    with open(log, "w") as output, open(messages, "w") as error:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=output, stderr=error)
     text = log.read_text(errors="replace")
     if result.returncode != 0:
-        raise SystemExit(f"model_params: ngspice stopped with code {result.returncode} on {name}, see {log}")
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise SystemExit(f"model_params: ngspice failed on {name}: {line.strip()}, see {log}")
+        raise SystemExit(f"model_params: ngspice stopped with code {result.returncode} on {name}, see {log} and {messages}")
+    for path in (log, messages):
+        for line in path.read_text(errors="replace").splitlines():
+            if FAILURE.search(line):
+                raise SystemExit(f"model_params: ngspice failed on {name}: {line.strip()}, see {path}")
     return text
 
 

@@ -47,11 +47,12 @@ module alrif_model_sine;
   real outp, outn;
   logic en = 1'b0;
   logic [2:0] trim;
+  logic range = 1'b0;
   logic bias_ok;
 
   alrif_model #(.STEP_NS(STEP_NS)) model (
     .vdd(vdd), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .en(en), .trim(trim), .bias_ok(bias_ok)
+    .en(en), .trim(trim), .range(range), .bias_ok(bias_ok)
   );
 
   initial begin : drive

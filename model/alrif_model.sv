@@ -11,6 +11,7 @@ module alrif_model #(
   output real        outn,
   input  logic       en,
   input  logic [2:0] trim,
+  input  logic       range,
   output logic       bias_ok
 );
 
@@ -33,6 +34,9 @@ module alrif_model #(
   real trim_fixed;                            // C(code) = node_c (trim_fixed + trim_unit code)
   real trim_unit;
   real switch_resistance;                     // one trim unit's switches, differential, ohm
+  real range_ratio;                           // range 1 over range 0 at code 3
+  real range_slope;                           // change of that ratio per code
+  real range_time;                            // Ron C of every range part, s
   real buffer_gain;                           // V/V
   real buffer_pole;                           // rad/s
   real buffer_cm;                             // V
@@ -42,11 +46,12 @@ module alrif_model #(
   logic loaded = 1'b0;
 
   // PARAMETER FILE
-  localparam int COUNT = 13;
+  localparam int COUNT = 16;
   string names [COUNT] = '{
     "cell_gm_us", "cell_rout_mohm", "cell_linear_range_v", "node_c_pf",
     "trim_fixed", "trim_unit", "trim_switch_ohm", "buffer_gain_db", "buffer_bandwidth_mhz",
-    "buffer_cm_v", "startup_us", "vdd_rise_v", "vdd_fall_v"
+    "buffer_cm_v", "startup_us", "vdd_rise_v", "vdd_fall_v",
+    "range_ratio", "range_ratio_slope", "range_switch_ns"
   };
   real values [COUNT];
   bit found [COUNT];
@@ -97,6 +102,9 @@ module alrif_model #(
     startup_ns = values[10] * 1.0e3;
     vdd_rise = values[11];
     vdd_fall = values[12];
+    range_ratio = values[13];
+    range_slope = values[14];
+    range_time = values[15] * 1.0e-9;
 
     if (gm <= 0.0 || rout <= 0.0 || linear_range <= 0.0 || node_c <= 0.0 || buffer_pole <= 0.0)
       $fatal(1, "alrif_model: %s: Gm, Rout, linear range, node capacitance and buffer bandwidth must be positive", path);
@@ -104,6 +112,8 @@ module alrif_model #(
       $fatal(1, "alrif_model: %s: trim_fixed and trim_unit must be positive, trim_switch_ohm not negative", path);
     if (startup_ns < 0.0 || vdd_fall > vdd_rise)
       $fatal(1, "alrif_model: %s: start-up time below zero or vdd_fall_v above vdd_rise_v", path);
+    if (range_ratio - 3.0 * range_slope <= 1.0 || range_ratio + 4.0 * range_slope <= 1.0 || range_time < 0.0)
+      $fatal(1, "alrif_model: %s: range_ratio must exceed 1 at codes 0 to 7, range_switch_ns not negative", path);
 
     // The bias block below waits on loaded; the #0 lets every process reach
     // its event control first, whatever order they start in at time zero.
@@ -139,15 +149,17 @@ module alrif_model #(
 
   initial bias_ok = 1'b0;
 
-  // TRIM CODE AND SUPPLY RANGE
-  // trim is read at every step, so a code set before time zero is seen. An
-  // unknown code, or a VDD below the specification's range while the bias
-  // runs, makes both outputs NaN, because the circuit's output is undefined
-  // there.
+  // TRIM CODE, RANGE AND SUPPLY
+  // trim and range are read at every step, so a code set before time zero is
+  // seen. An unknown code or range, or a VDD below the specification's range
+  // while the bias runs, makes both outputs NaN, because the circuit's output
+  // is undefined there.
   localparam real VDD_MIN = 3.0;
   localparam logic [63:0] NAN_BITS = 64'h7ff8_0000_0000_0000;
   int code;
+  bit doubled;
   bit warned_trim = 1'b0;
+  bit warned_range = 1'b0;
   bit warned_vdd = 1'b0;
 
   // CELL
@@ -172,25 +184,36 @@ module alrif_model #(
   // LADDER AND BUFFER
   // The states are the capacitor voltages q1 to q5 and the buffer output vb.
   // Every node is its capacitance in series with the resistance of its
-  // switched units, the same at every node because every unit switch is the
-  // same. The node voltage is q + esr i, found in one correction, since esr Gm
-  // is about 1e-3.
+  // switched parts. The trim units have the same switches in every bank, so
+  // their share of the ESR is the same at every node. At range 1 the range
+  // section adds (ratio - 1) times the range-0 capacitance, and its switches
+  // scale with their parts, so its share is Ron C over the node capacitance.
+  // The node voltage is q + esr i, found in one correction, since esr Gm is
+  // about 1e-3.
   task automatic slope(
     input  real vin, q1, q2, q3, q4, q5, vb,
     output real d1, d2, d3, d4, d5, db
   );
-    real c3, esr, i1, i2, i3, i4, i5;
-    c3 = node_c * (trim_fixed + trim_unit * code);
-    esr = switch_resistance * code * (trim_unit / (trim_fixed + trim_unit * code)) ** 2;
+    real base, total, c3, trim_esr, range_esr, e1, e2, e3, e4, e5, i1, i2, i3, i4, i5;
+    base = trim_fixed + trim_unit * code;
+    total = doubled ? base * (range_ratio + range_slope * (code - 3)) : base;
+    c3 = node_c * total;
+    trim_esr = switch_resistance * code * (trim_unit / total) ** 2;
+    range_esr = range_time * (total - base) / (c3 * total);
+    e1 = trim_esr + range_esr * G3 / G1;
+    e2 = trim_esr + range_esr * G3 / G2;
+    e3 = trim_esr + range_esr;
+    e4 = trim_esr + range_esr * G3 / G4;
+    e5 = trim_esr + range_esr * G3 / G5;
     node_currents(vin, q1, q2, q3, q4, q5, i1, i2, i3, i4, i5);
-    node_currents(vin, q1 + esr * i1, q2 + esr * i2, q3 + esr * i3, q4 + esr * i4, q5 + esr * i5,
+    node_currents(vin, q1 + e1 * i1, q2 + e2 * i2, q3 + e3 * i3, q4 + e4 * i4, q5 + e5 * i5,
                   i1, i2, i3, i4, i5);
     d1 = i1 / (c3 * G1 / G3);
     d2 = i2 / (c3 * G2 / G3);
     d3 = i3 / c3;
     d4 = i4 / (c3 * G4 / G3);
     d5 = i5 / (c3 * G5 / G3);
-    db = buffer_pole * (buffer_gain * (q5 + esr * i5) - vb);
+    db = buffer_pole * (buffer_gain * (q5 + e5 * i5) - vb);
   endtask
 
   // INTEGRATION
@@ -202,15 +225,18 @@ module alrif_model #(
   real h;
 
   always #(STEP_NS) begin
-    if (bias_ok === 1'b1 && ($isunknown(trim) || vdd < VDD_MIN)) begin
+    if (bias_ok === 1'b1 && ($isunknown(trim) || $isunknown(range) || vdd < VDD_MIN)) begin
       if ($isunknown(trim) && !warned_trim) $warning("alrif_model: trim is unknown, the outputs are NaN");
+      if ($isunknown(range) && !warned_range) $warning("alrif_model: range is unknown, the outputs are NaN");
       if (vdd < VDD_MIN && !warned_vdd) $warning("alrif_model: vdd %0.3f V is below %0.1f V, the outputs are NaN", vdd, VDD_MIN);
       warned_trim = warned_trim || $isunknown(trim);
+      warned_range = warned_range || $isunknown(range);
       warned_vdd = warned_vdd || vdd < VDD_MIN;
       outp = $bitstoreal(NAN_BITS);
       outn = $bitstoreal(NAN_BITS);
     end else if (bias_ok === 1'b1) begin
       code = trim;
+      doubled = range;
       vin = inp - inn;
       h = STEP_S;
       slope(vin, q1, q2, q3, q4, q5, vb, a[0], a[1], a[2], a[3], a[4], a[5]);

@@ -7,9 +7,11 @@ module alrif_ctrl #(
   input  logic       en_req,
   input  logic       trim_load,
   input  logic [2:0] trim_in,
+  input  logic       range_in,
   input  logic       bias_ok,
   output logic       en,
   output logic [2:0] trim,
+  output logic       range,
   output logic       ready
 );
 
@@ -43,10 +45,15 @@ module alrif_ctrl #(
     end
   end
 
-  // TRIM REGISTER
+  // TRIM AND RANGE REGISTER
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) trim <= NOMINAL_CODE;
-    else if (trim_load) trim <= trim_in;
+    if (!rst_n) begin
+      trim <= NOMINAL_CODE;
+      range <= 1'b0;
+    end else if (trim_load) begin
+      trim <= trim_in;
+      range <= range_in;
+    end
   end
 
   // SETTLE COUNT
@@ -65,9 +72,9 @@ module alrif_ctrl #(
   end
 
   // READY
-  // Registered from the next state of en, the trim and the count, so it falls
-  // at the same edge as en or the trim changes. A falling bias_ok reaches it
-  // through the synchroniser, two to three clk periods later.
+  // Registered from the next state of en, the load and the count, so it falls
+  // at the same edge as en, the trim or the range changes. A falling bias_ok
+  // reaches it through the synchroniser, two to three clk periods later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) ready <= 1'b0;
     else ready <= en_sync && bias_sync && count_next == FULL;

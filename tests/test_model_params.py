@@ -12,7 +12,10 @@ from model_params import (
     block_figures,
     compose,
     linear_range,
+    range_law,
+    range_switch_time,
     read_figures,
+    run_deck,
     switch_resistance,
     tanh_ratio,
     trim_law,
@@ -29,6 +32,10 @@ FIGURES = {
     "capbank.bank_c_code0_pf": 5.9,
     "capbank.bank_c_code7_pf": 10.5,
     "capbank.bank_esr_code7_ohm": 25.0,
+    "capbank.range_ratio_code0": 1.97,
+    "capbank.range_ratio_code3": 1.985,
+    "capbank.range_ratio_code7": 2.005,
+    "capbank.bank_esr_range1_code7_ohm": 12.0,
     "buffer.gain_db": -0.04,
     "buffer.bandwidth_mhz": 60.0,
     "buffer.output_cm_v": 2.1,
@@ -111,6 +118,82 @@ def test_switch_resistance_refused(c0, c7, esr):
         switch_resistance(figures)
 
 
+# RANGE LAW
+def test_range_law_exact_line():
+    figures = {"capbank.range_ratio_code0": 1.97, "capbank.range_ratio_code3": 1.985, "capbank.range_ratio_code7": 2.005}
+    ratio, slope = range_law(figures)
+    assert ratio == pytest.approx(1.985, rel=1e-12)
+    assert slope == pytest.approx(0.005, rel=1e-9)
+
+
+def test_range_law_undoubled_strays():
+    # The range section doubles every part, but the strays of the units that
+    # are off stay single: C1 = 2 C0 - s (7 - code). A 2% drift over the codes
+    # is close enough to a line that it misses no measured ratio by 0.2%.
+    base = {code: 0.754 + 0.082 * code for code in range(8)}
+    stray = 0.03 * base[0] / 7 / 2
+    exact = {code: 2 - stray * (7 - code) / base[code] for code in range(8)}
+    ratio, slope = range_law({f"capbank.range_ratio_code{code}": exact[code] for code in (0, 3, 7)})
+    assert slope > 0
+    for code in range(8):
+        assert ratio + slope * (code - 3) == pytest.approx(exact[code], rel=2e-3)
+
+
+@pytest.mark.parametrize("ratios", [(1.97, 1.0, 2.0), (0.5, 0.51, 0.52), (1.97, math.nan, 2.0)])
+def test_range_law_refused(ratios):
+    figures = {f"capbank.range_ratio_code{code}": value for code, value in zip((0, 3, 7), ratios)}
+    with pytest.raises(ValueError, match="not above 1"):
+        range_law(figures)
+
+
+# RANGE SWITCHES
+def bank_figures(time, unit_resistance=960.0):
+    """The bank of test_switch_resistance_known_bank at code 7, and beside it a
+    range section of a 6.6 pF fixed part and three 0.8 pF units, each behind a
+    switch of Ron C = time, as the capbank bench would print them; the middle
+    node adds 0.2 pF of cell load at both ranges."""
+    w, unit, fixed, load = 2 * math.pi * 2e6, 0.65e-12, 6e-12, 0.2e-12
+    bank = 1j * w * fixed + 7 * 1j * w * unit / (1 + 1j * w * unit * unit_resistance)
+    doubled = bank + sum(1j * w * part / (1 + 1j * w * time) for part in (6.6e-12, 0.8e-12, 0.8e-12, 0.8e-12))
+    return {
+        "capbank.bank_c_code7_pf": bank.imag / w * 1e12,
+        "capbank.bank_esr_code7_ohm": (1 / bank).real,
+        "capbank.bank_esr_range1_code7_ohm": (1 / doubled).real,
+        "capbank.c_code7_pf": bank.imag / w * 1e12 + load * 1e12,
+        "capbank.range_ratio_code7": (doubled.imag / w + load) / (bank.imag / w + load),
+    }
+
+
+@pytest.mark.parametrize("time_ns", [0.0, 0.7, 1.4])
+def test_range_switch_time_known_bank(time_ns):
+    assert range_switch_time(bank_figures(time_ns * 1e-9)) == pytest.approx(time_ns, rel=2e-3, abs=1e-4)
+
+
+def test_range_switch_time_below_dilution():
+    # Ideal range switches dilute the bank's ESR by (C0 / C1)^2; a range-1 ESR
+    # below that has no positive Ron C.
+    figures = bank_figures(0.0)
+    figures["capbank.bank_esr_range1_code7_ohm"] *= 0.9
+    with pytest.raises(ValueError, match="less than the added capacitance alone explains"):
+        range_switch_time(figures)
+
+
+@pytest.mark.parametrize(
+    "name, value",
+    [
+        ("capbank.range_ratio_code7", 1.0),
+        ("capbank.range_ratio_code7", 0.9),
+        ("capbank.bank_c_code7_pf", 0.0),
+        ("capbank.bank_esr_range1_code7_ohm", -1.0),
+        ("capbank.bank_esr_code7_ohm", math.nan),
+    ],
+)
+def test_range_switch_time_refused(name, value):
+    figures = dict(bank_figures(1.4e-9), **{name: value})
+    with pytest.raises(ValueError):
+        range_switch_time(figures)
+
+
 # FIGURES OF A LOG
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 cell_a              =  9.500157e-05 from=  2.500000e-05 to=  3.000000e-05
@@ -170,6 +253,31 @@ def test_compose_extracted(tmp_path):
     assert "xota.s" not in text and "xbias.start" in text
 
 
+# RUNNING A DECK
+# ngspice writes its messages apart from its printed figures; both are read.
+TINY = """tiny
+R1 a 0 1k
+V1 a 0 1
+.control
+op
+let current = -i(V1)*1e3
+echo "current_ma = $&current"
+{extra}
+.endc
+.end
+"""
+
+
+def test_run_deck_reads_figures(tmp_path):
+    text = run_deck(tmp_path, "tiny", TINY.format(extra=""))
+    assert read_figures(text, ["current_ma"]) == {"current_ma": 1.0}
+
+
+def test_run_deck_error_message_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"Error: RHS .* invalid, see .*run\.err"):
+        run_deck(tmp_path, "tiny", TINY.format(extra="let bad = nosuch + 1"))
+
+
 # PARAMETER FILE
 def test_write_parameters(tmp_path):
     path = write_parameters(tmp_path / "alrif.params", FIGURES)
@@ -187,6 +295,10 @@ def test_write_parameters(tmp_path):
     assert values["cell_linear_range_v"] == pytest.approx(linear_range(49.7 / 50.0, 0.3), rel=1e-8)
     assert values["trim_fixed"] + 3 * values["trim_unit"] == pytest.approx(1.0, rel=1e-8)
     assert values["trim_switch_ohm"] == pytest.approx(7 * 25.0 * (10.5 / 4.6) ** 2, rel=1e-8)
+    assert values["range_ratio"] == pytest.approx(1.985, rel=1e-8)
+    assert values["range_ratio_slope"] == pytest.approx(0.005, rel=1e-7)
+    added = 1.005 * 10.6
+    assert values["range_switch_ns"] == pytest.approx((12.0 * (10.5 + added) ** 2 - 25.0 * 10.5**2) / added * 1e-3, rel=1e-8)
 
 
 @pytest.mark.parametrize("figure", sorted(FIGURES))

@@ -353,7 +353,7 @@ STUB = """\
 `timescale 1ns / 1ps
 module alrif_model #(parameter real STEP_NS = 1.0) (
   input real vdd, input real inp, input real inn, output real outp, output real outn,
-  input logic en, input logic [2:0] trim, output logic bias_ok
+  input logic en, input logic [2:0] trim, input logic range, output logic bias_ok
 );
   real x;
   always @(inp or inn) begin

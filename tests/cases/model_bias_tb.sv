@@ -9,13 +9,14 @@ module model_bias_tb;
   real outp, outn;
   logic en = 1'b0;
   logic [2:0] trim = 3'd3;
+  logic range = 1'b0;
   logic bias_ok;
   int failures = 0;
   real startup_ns, rise_v, fall_v, cm_v;
 
   alrif_model model (
     .vdd(vdd), .inp(inp), .inn(inn), .outp(outp), .outn(outn),
-    .en(en), .trim(trim), .bias_ok(bias_ok)
+    .en(en), .trim(trim), .range(range), .bias_ok(bias_ok)
   );
 
   task automatic expect_state(input logic ok, input real out, input string what);
@@ -85,6 +86,12 @@ module model_bias_tb;
     #2 expect_undefined(1'b1, "trim unknown");
     trim = 3'd3;
     #2 expect_state(1'b1, cm_v, "trim known again");
+
+    // UNKNOWN RANGE
+    range = 1'bz;
+    #2 expect_undefined(1'b1, "range unknown");
+    range = 1'b1;
+    #2 expect_state(1'b1, cm_v, "range known again");
 
     // UNKNOWN EN
     en = 1'bx;
