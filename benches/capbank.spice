@@ -4,6 +4,7 @@ Alrif capacitor bank: differential node capacitance per code and switch loss at 
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
 .param bit2 = {floor(code/4)}
 .option method=gear reltol=1e-4 klu
+.csparam supply={vdd}
 
 * SUPPLIES
 Vvdd vdd_source 0 {vdd}
@@ -81,8 +82,9 @@ Ibankn 0 bankn dc 0 ac -0.5
 * OPERATING POINT
 * Gmin stepping and source stepping first, then a pseudo-transient with the
 * supplies ramped over 5 us, as in the filter's AC benches. With the range
-* section in place the plain solve failed on some codes.
-optran 0 1 1 10n 20u 5u
+* section in place the plain solve failed on some codes. Each case starts from
+* reset, because after a pseudo-transient ngspice keeps the sources at the
+* start of the ramp, and a reset drops the optran setting, so it is given again.
 let pi2f = 2*pi*2e6
 set middle3 = 0
 set range0_code0 = 0
@@ -93,35 +95,44 @@ foreach code 3 0 7
   alterparam range=$range
   alterparam code=$code
   reset
+  optran 0 1 1 10n 20u 5u
+
+* ADMITTANCE AT 2 MHZ
+* C = Im(Y)/(2 pi f), Y the differential current over the differential voltage.
+  ac lin 1 2meg 2meg
 
 * SHIFTED TRIM AND RANGE LEVELS
 * A latch left between its states by the operating point would read as a
-* wrong code, so every line must lie within 10% of its rail.
-  op
+* wrong code, so every line must lie within 10% of its rail. The lines are
+* read at the operating point of the ac above, as the gate voltages of
+* switches in the middle bank (vgs + vsb, every bulk on vss), so the check
+* and the measurement share one operating point.
   let bits = vector(3)
   let bits[0] = $code - 2*floor($code/2)
   let bits[1] = floor($code/2) - 2*floor($code/4)
   let bits[2] = floor($code/4)
-  let error0 = abs(v(t0) - bits[0]*v(vdd))
-  let error1 = abs(v(t1) - bits[1]*v(vdd))
-  let error2 = abs(v(t2) - bits[2]*v(vdd))
-  let errorr = abs(v(r) - $range*v(vdd))
-  let errorr0 = abs(v(r0) - $range*bits[0]*v(vdd))
-  let errorr1 = abs(v(r1) - $range*bits[1]*v(vdd))
-  let errorr2 = abs(v(r2) - $range*bits[2]*v(vdd))
-  let worst = vecmax(vector(error0, error1, error2, errorr, errorr0, errorr1, errorr2))
-  let wrong = worst gt 0.1*v(vdd)
+  let line_t0 = @n.xc3.xsp0a.nsg13_hv_nmos[vgs] + @n.xc3.xsp0a.nsg13_hv_nmos[vsb]
+  let line_t1 = @n.xc3.xsp1a.nsg13_hv_nmos[vgs] + @n.xc3.xsp1a.nsg13_hv_nmos[vsb]
+  let line_t2 = @n.xc3.xsp2a.nsg13_hv_nmos[vgs] + @n.xc3.xsp2a.nsg13_hv_nmos[vsb]
+  let line_r = @n.xc3.xrfp.nsg13_hv_nmos[vgs] + @n.xc3.xrfp.nsg13_hv_nmos[vsb]
+  let line_r0 = @n.xc3.xrp0.nsg13_hv_nmos[vgs] + @n.xc3.xrp0.nsg13_hv_nmos[vsb]
+  let line_r1 = @n.xc3.xrp1.nsg13_hv_nmos[vgs] + @n.xc3.xrp1.nsg13_hv_nmos[vsb]
+  let line_r2 = @n.xc3.xrp2.nsg13_hv_nmos[vgs] + @n.xc3.xrp2.nsg13_hv_nmos[vsb]
+  let error0 = abs(line_t0 - bits[0]*supply)
+  let error1 = abs(line_t1 - bits[1]*supply)
+  let error2 = abs(line_t2 - bits[2]*supply)
+  let errorr = abs(line_r - $range*supply)
+  let errorr0 = abs(line_r0 - $range*bits[0]*supply)
+  let errorr1 = abs(line_r1 - $range*bits[1]*supply)
+  let errorr2 = abs(line_r2 - $range*bits[2]*supply)
+  let limit = 0.1*supply
+  let wrong = (error0 gt limit) or (error1 gt limit) or (error2 gt limit) or (errorr gt limit)
+  let wrong = wrong or (errorr0 gt limit) or (errorr1 gt limit) or (errorr2 gt limit)
   set wrong = $&wrong
   if $wrong
     echo "error: trim or range lines at range $range code $code are wrong"
   end
 
-* ADMITTANCE AT 2 MHZ
-* C = Im(Y)/(2 pi f), Y the differential current over the differential voltage.
-* reset first, because after a pseudo-transient operating point ngspice keeps
-* the sources at the start of the ramp.
-  reset
-  ac lin 1 2meg 2meg
   let ymiddle = 0.5/(v(n3p) - v(n3n))
   let ybank = 0.5/(v(bankp) - v(bankn)) - 0.5e-6
   let cmiddle = imag(ymiddle)/pi2f*1e12

@@ -271,6 +271,19 @@ Failures met while the first circuit was brought up, with their cause and fix.
   with the nodeset as well, so it runs each operating point through the
   pseudo-transient where gmin and source stepping fail, which costs it about
   1.5 minutes at tt and 3.5 at ss_cold, against 25 s before the range section.
+- The level check of the capbank bench never fired. It took the worst line
+  error as `vecmax(vector(error0, ...))`, but ngspice's `vector(n)` is the
+  vector 0 to n - 1 and a comma in an expression makes a complex number, so
+  the worst error read 0 V whatever the lines did. It is now an `or` of the
+  seven comparisons, and a copy of the tt deck with bit 0 of the expected code
+  forced to 1 printed the error at both ranges at code 0 and no figures there.
+  The lines are now read at the AC pass's own operating point, from the gate
+  voltages of switches in the middle bank (vgs + vsb of the PSP instance, every
+  bulk on vss), so the separate `op` is gone: half the operating points, and
+  the bench took 51 s at tt and 80 s at ss_cold in `signoff sim`, against 99
+  and 164 s for the deck before (the model bench and the logic bench run it
+  too). Every figure that both decks printed at tt was the same to the five
+  digits that `signoff sim` shows.
 - The range part stands for the fixed part and every node parasitic, so the
   range-1 capacitance is twice the range-0 one. The off switches add about
   0.0036 Cnode of differential stray at range 0, which is taken off the fixed
