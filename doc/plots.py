@@ -320,6 +320,40 @@ def plot_corners(specs):
     return figure
 
 
+def plot_ranges(specs):
+    """Trimmed response at range 0 and range 1 at every corner, the same code for both."""
+    folders = [run_folder(specs, "ac_trim", corner) for corner in CORNERS]
+    curves = []
+    for corner, folder in zip(CORNERS, folders):
+        code = trim_code(folder)
+        header = read_header(folder)
+        temperature = simulated_temperature(folder)
+        if abs(temperature - header["temp"]) > 0.01:
+            raise PlotError(f"{shown(folder)}: the range-1 response ran at {temperature:g} C, "
+                            f"where the corner is at {header['temp']:g} C")
+        range0 = read_response(corner_file(folder, code))
+        range1 = read_response(folder / f"range1_{code}.txt")
+        curves.append((corner, header, code, range0, range1))
+    netlists = [netlist_of(folder) for folder in folders]
+
+    figure = plt.figure(figsize=SIZE_IN, dpi=DPI)
+    full, zoom = response_axes(figure)
+    zoom.set_xlim(0.3, 4)
+    zoom.set_xticks([0.5, 1, 2, 3, 4])
+    for (corner, header, code, range0, range1), color in zip(curves, plt.cm.tab10.colors):
+        fc0, fc1 = fc_of(*range0), fc_of(*range1)
+        label = f"{corner}, code {code}: {fc0 / 1e6:.3f} and {fc1 / 1e6:.3f} MHz, ratio {fc0 / fc1:.3f}"
+        for axes in (full, zoom):
+            axes.plot(range0[0] / 1e6, range0[1], color=color, linewidth=1.0)
+            axes.plot(range1[0] / 1e6, range1[1], color=color, linewidth=1.0, linestyle="--",
+                      label=label if axes is zoom else None)
+    zoom.legend(fontsize=6, loc="lower left", title="-3 dB corner, range 0 (solid) and 1 (dashed)",
+                title_fontsize=6.5)
+    figure.suptitle("Trimmed response at both ranges, the code chosen at range 0", fontsize=11)
+    caption(figure, folders, netlists)
+    return figure
+
+
 def plot_noise(specs):
     folder = run_folder(specs, "noise", "tt")
     freq, density = read_density(folder / "noise_density.txt")
@@ -390,6 +424,7 @@ def plot_model(specs):
 PLOTS = {
     "response_codes": plot_codes,
     "response_corners": plot_corners,
+    "response_ranges": plot_ranges,
     "noise_density": plot_noise,
     "startup": plot_startup,
     "model_vs_transistors": plot_model,

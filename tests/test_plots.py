@@ -30,6 +30,7 @@ CONDITIONS = {"tt": (27, 3.3, 1.2), "ss_cold": (-40, 3.0, 1.08), "ss_hot": (125,
               "ff_cold": (-40, 3.6, 1.32), "ss_hot_lowres": (125, 3.0, 1.08)}
 CHOSEN = {"tt": 3, "ss_cold": 1, "ss_hot": 2, "ff_cold": 6, "ss_hot_lowres": 4}
 FREQ = np.geomspace(1e4, 2e7, 133)
+RANGE1_RATIO = {"tt": 2.0, "ss_cold": 1.99, "ss_hot": 2.02, "ff_cold": 1.97, "ss_hot_lowres": 2.01}
 
 
 # SYNTHETIC RUNS
@@ -64,6 +65,8 @@ def write_ac_trim(spec, corner):
         write_columns(folder / f"search_{code}.txt", FREQ, butterworth_db(FREQ, search_fc(code)))
         if corner != "tt" and code in {0, 3, 7, CHOSEN[corner]}:
             write_columns(folder / f"corner_{code}.txt", FREQ, butterworth_db(FREQ, corner_fc(corner, code)))
+    write_columns(folder / f"range1_{CHOSEN[corner]}.txt", FREQ,
+                  butterworth_db(FREQ, corner_fc(corner, CHOSEN[corner]) / RANGE1_RATIO[corner]))
     return folder
 
 
@@ -190,6 +193,33 @@ def test_corner_legend_uses_the_chosen_code_at_the_corner(spec):
     for text, (label, fc) in zip([texts[0], texts[2], texts[3]], expected):
         assert text.startswith(label + ": ")
         assert number_in(text, r": (\S+) MHz") == pytest.approx(three_db(fc) / 1e6, rel=3e-3)
+
+
+def test_range_legend_gives_both_corners_and_their_ratio(spec):
+    figure = plots.plot_ranges([spec])
+    texts = legend_texts(figure)
+    assert len(texts) == 5
+    for text, corner in zip(texts, plots.CORNERS):
+        assert text.startswith(f"{corner}, code {CHOSEN[corner]}: ")
+        fc = corner_fc(corner, CHOSEN[corner])
+        found = re.search(r": (\S+) and (\S+) MHz, ratio (\S+)$", text)
+        assert found, text
+        assert float(found.group(1)) == pytest.approx(three_db(fc) / 1e6, rel=3e-3)
+        assert float(found.group(2)) == pytest.approx(three_db(fc / RANGE1_RATIO[corner]) / 1e6, rel=3e-3)
+        assert float(found.group(3)) == pytest.approx(RANGE1_RATIO[corner], rel=3e-3)
+
+
+def test_range_plot_needs_the_range1_response(spec):
+    (spec / "ac_trim" / "ss_cold" / "range1_1.txt").unlink()
+    with pytest.raises(plots.PlotError, match="range1_1.txt: no such file"):
+        plots.plot_ranges([spec])
+
+
+def test_range_plot_refuses_a_range1_response_at_another_temperature(spec):
+    log = spec / "ac_trim" / "ff_cold" / "ac_trim.log"
+    log.write_text(log.read_text() + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n")
+    with pytest.raises(plots.PlotError, match="range-1 response ran at 27 C, where the corner is at -40 C"):
+        plots.plot_ranges([spec])
 
 
 def test_corner_response_at_the_wrong_temperature(spec):
