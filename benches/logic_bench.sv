@@ -172,6 +172,17 @@ module logic_bench;
     seen = ready === value;
   endtask
 
+  // ready must rise a full count after a load while running, with en and
+  // bias_ok held.
+  task automatic expect_full_count(input string what);
+    bit seen;
+    int count;
+    wait_ready(1'b1, SETTLE_CYCLES + 2, seen, count);
+    check(seen && count == SETTLE_CYCLES,
+          $sformatf("ready rose %0d edges after a %s load, not %0d", seen ? count : -1, what, SETTLE_CYCLES));
+    check(bias_ok === 1'b1 && en === 1'b1, $sformatf("en or bias_ok fell on a %s load", what));
+  endtask
+
   // Checks that ready rises a full count after bias_ok. bias_ok can rise on a
   // clk edge, where the synchroniser may or may not take it, so one period of
   // the window is allowed for that.
@@ -294,10 +305,7 @@ module logic_bench;
     check(ready === 1'b0, "ready rose within half a count of a trim load");
     load_trim(3'd6, 1'b0);
     check(trim === 3'd6, $sformatf("trim is %b after loading 110", trim));
-    wait_ready(1'b1, SETTLE_CYCLES + 2, seen, count);
-    check(seen && count == SETTLE_CYCLES,
-          $sformatf("ready rose %0d edges after a trim load, not %0d", seen ? count : -1, SETTLE_CYCLES));
-    check(bias_ok === 1'b1 && en === 1'b1, "en or bias_ok fell on a trim load");
+    expect_full_count("trim");
     cycles(100);
     measure_tone("trimmed", gain_db, range0_phase_deg);
 
@@ -308,10 +316,7 @@ module logic_bench;
     load_trim(3'd6, 1'b1);
     check(trim === 3'd6 && range === 1'b1, $sformatf("trim %b range %b after loading 110 at range 1", trim, range));
     check(ready === 1'b0, "ready did not fall in the cycle of a range load");
-    wait_ready(1'b1, SETTLE_CYCLES + 2, seen, count);
-    check(seen && count == SETTLE_CYCLES,
-          $sformatf("ready rose %0d edges after a range load, not %0d", seen ? count : -1, SETTLE_CYCLES));
-    check(bias_ok === 1'b1 && en === 1'b1, "en or bias_ok fell on a range load");
+    expect_full_count("range");
     cycles(100);
     measure_tone("range load", gain_db, phase_deg);
     check(phase_deg > RANGE_PHASE_MAX * range0_phase_deg && phase_deg < RANGE_PHASE_MIN * range0_phase_deg,

@@ -256,8 +256,8 @@ hand calculation. No limit of the specification was eased for any of them.
        largest supply-to-common-mode gain are at ss_cold.
      - PSRR under mismatch at every corner, 10 samples each; the datasheet
        quotes the least value over the mismatch runs beside the matched one.
-     - Project rows ``psrr_mismatch`` and ``psrr_range1_mismatch``, every
-       corner, 10 samples.
+     - Project row ``psrr_mismatch``, every corner, 10 samples, and
+       ``psrr_range1_mismatch`` at tt and ss_cold, 10 samples.
    * - R6-1
      - serious
      - Once the banks and the bias are drawn, fault_circuit and
