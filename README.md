@@ -169,10 +169,13 @@ model/alrif_model.sv is a real-number SystemVerilog model of the filter for the
 chip's simulations. It reads its parameters from a file that the model bench
 makes from the gmcell, capbank, buffer, bias and supply-ramp benches at the same
 corner, and the bench compares its -3 dB corner with the transistors' at codes
-0, 3 and 7 (row model_fc and its project rows).
+0, 3 and 7 at both ranges (row model_fc and its project rows). Its range input
+multiplies every node capacitance by the range ratio that the capbank bench
+measured at the corner.
 
-rtl/alrif_ctrl.sv is the 1.2 V control block: the trim register, synchronisers
-for en_req and bias_ok, and ready after 1024 settled cycles at 50 MHz. Its
+rtl/alrif_ctrl.sv is the 1.2 V control block: the trim and range register,
+loaded together by trim_load, synchronisers for en_req and bias_ok, and ready
+after 1024 settled cycles at 50 MHz. Its
 self-checking testbench runs in Icarus around the model (logic_bench), and
 flow/ takes it through the kit's stock OpenROAD flow with the slow and fast
 Liberty corners and a 5% derate (logic_flow).
@@ -217,13 +220,13 @@ each bench.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block: ota, cmfb, gmcell, capbank, gyrator, bias, levelup, leveldown, buffer, alrif |
+| cells/ | one SPICE subcircuit a block: ota, cmfb, gmcell, capbank, andgate, gyrator, bias, levelup, leveldown, buffer, alrif |
 | model/ | the real-number model and its step-response testbench |
 | rtl/ | alrif_ctrl |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts for alrif_ctrl |
 | layout/ | the gmcell's drawing script, its picture script, the finger merger and the rule script |
 | benches/ | ngspice decks, the test fixture, the trim search (ac_trim.py), the model, logic and flow benches, and the crossings and mismatch configurations |
-| meas/ | measurement scripts: THD, -3 dB corner, trim search, step response |
+| meas/ | measurement scripts: THD, -3 dB corner, trim search, step response, settling after a range change |
 | tests/ | tests of the scripts, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the open list |
-| doc/ | datasheet and its plots, design review, design notes, results, crossings, mismatch, model THD, CI time, known misses |
+| doc/ | datasheet and its plots, design review, design notes, results, crossings, mismatch, model THD, CI time, known misses, the banks' MIM script |
