@@ -35,10 +35,12 @@ def drawn_benches(config):
     """Benches that simulate a drawn cell: decks that instantiate it, or the block above it, and commands that list it."""
     data = tomllib.loads(config.read_text())
     drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    # The probe copy of an extracted netlist (CELL_probe) is the drawn cell with a loop split open.
+    probes = {f"{name}_probe" for name in drawn}
     benches = set()
     for bench in data.get("bench", []):
         if "deck" in bench:
-            if instantiated(ROOT / bench["deck"]) & (drawn | {"alrif"}):
+            if instantiated(ROOT / bench["deck"]) & (drawn | probes | {"alrif"}):
                 benches.add(bench["name"])
         elif drawn & set(bench.get("cell", [])):
             benches.add(bench["name"])
@@ -57,11 +59,10 @@ DATASHEET = [
 ]
 
 # Rows of the datasheet's electrical characteristics at range 1.
+# The range change has its own table, one line a corner (--corners).
 DATASHEET_RANGE1 = [
     "fc_range1", "range_ratio", "dc_gain_range1", "atten_5mhz_range1", "psrr_range1", "psrr_signal_path_range1",
-    "range_gain_up", "range_gain_down", "range_settle_up", "range_settle_down", "range_cm_excursion_up",
-    "range_cm_excursion_down", "thd_range1", "noise_range1", "power_range1", "bank_range_ratio_code3",
-    "model_fc_range1",
+    "thd_range1", "noise_range1", "power_range1", "bank_range_ratio_code3", "model_fc_range1",
 ]
 
 
@@ -204,13 +205,25 @@ def datasheet_table(records, specs, pending, run, drawn, corners, names=DATASHEE
                 continue
             raise SystemExit(f"row {name} has no value at a plain corner")
         spec = specs[name]
-        values = [record["value"] for record in group]
-        typical = [record["value"] for record in group if plain_corner(record["where"], corners, swept) == "tt"]
-        typical = f"{typical[0]:.4g}" if typical else ""
+        by_corner = worst_by_corner(group, spec, corners, swept)
+        values = [value for found in by_corner.values() for value in found]
+        typical = by_corner.get("tt", [])
+        typical = f"{typical[0]:.4g}" if len(typical) == 1 else ""
         unit = group[0]["unit"]
         about = spec.get("about", name)
         netlists = ", ".join(sorted({netlist(spec, record, drawn) for record in group}))
         print(f"| {about} | {name} | {min(values):.4g} | {typical} | {max(values):.4g} | {unit} | {netlists} | {run} |")
+
+
+def worst_by_corner(group, spec, corners, swept=()):
+    """The values of a row at each plain corner. A row with a limit that prints several values at one
+    corner (a node each, say) keeps only its worst there, the one nearest its limit."""
+    by_corner = {}
+    for record in group:
+        by_corner.setdefault(plain_corner(record["where"], corners, swept), []).append(record["value"])
+    if "min" in spec or "max" in spec:
+        by_corner = {corner: [min(found, key=lambda value: margin(spec, value))] for corner, found in by_corner.items()}
+    return by_corner
 
 
 def trim_table(records, corners, run):
@@ -252,6 +265,31 @@ def corner_table(records, corners, names, run):
         print(f"| {corner} | " + " | ".join(f"{found[corner][name]['value']:.4g}" for name in names) + f" | {run} |")
 
 
+def mismatch_table(records, specs, matched, sampled, run):
+    """One line for each corner (and deck parameters) where a row was sampled: the matched value of
+    its nominal row beside the worst sample, the one nearest the sampled row's limit."""
+    spec = specs[sampled]
+    samples = {}
+    for record in records:
+        if record["row"] != sampled:
+            continue
+        base, marker, number = record["where"].rpartition(" sample ")
+        if not marker or not number.isdigit():
+            raise SystemExit(f"row {sampled} at {record['where']} is not a sample")
+        samples.setdefault(base, []).append(record)
+    if not samples:
+        raise SystemExit(f"row {sampled} has no samples")
+    nominal = {record["where"]: record for record in records if record["row"] == matched}
+    unit = f" ({spec.get('unit', '')})" if spec.get("unit") else ""
+    print(f"| Corner | {matched}{unit} | Samples | worst of {sampled}{unit} | Run |")
+    print("|---|---|---|---|---|")
+    for base in sorted(samples, key=lambda name: (not name.startswith("tt"), name)):
+        if base not in nominal:
+            raise SystemExit(f"row {matched} has no value at {base}")
+        worst = min(samples[base], key=lambda record: margin(spec, record["value"]))
+        print(f"| {base} | {nominal[base]['value']:.4g} | {len(samples[base])} | {worst['value']:.4g} | {run} |")
+
+
 def corner_names(config):
     data = tomllib.loads(config.read_text())
     names = set()
@@ -269,6 +307,8 @@ def main(argv=None):
     parser.add_argument("--range1", action="store_true", help="the same over the corners, for the range-1 rows")
     parser.add_argument("--trim", action="store_true", help="code chosen at each corner")
     parser.add_argument("--corners", metavar="ROWS", help="comma-separated rows, one line a corner")
+    parser.add_argument("--mismatch", metavar="ROW,SAMPLED",
+                        help="a row's matched value beside the worst sample of its mismatch row, one line a corner")
     args = parser.parse_args(argv)
 
     specs = rows(ROOT / "signoff/alrif.toml")
@@ -278,7 +318,12 @@ def main(argv=None):
         if record["row"] not in specs:
             raise SystemExit(f"{args.values}: row {record['row']} is not in the configuration")
     drawn = drawn_benches(ROOT / "signoff/alrif.toml")
-    if args.corners:
+    if args.mismatch:
+        names = args.mismatch.split(",")
+        if len(names) != 2 or any(name not in specs for name in names):
+            raise SystemExit(f"--mismatch needs two rows of the configuration, not {args.mismatch}")
+        mismatch_table(records, specs, names[0], names[1], args.run)
+    elif args.corners:
         names = args.corners.split(",")
         unknown = [name for name in names if name not in specs]
         if unknown:

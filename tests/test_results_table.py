@@ -65,6 +65,14 @@ def test_bad_input(cases, name, message):
     assert message in result.stderr
 
 
+def test_probe_copy_of_the_drawn_cell_counts_as_extracted(tmp_path):
+    # cmfb_loop instantiates gmcell_probe, the extracted gmcell with its CMFB split open.
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ncmfb_stability,tt,76.5,deg,schematic\n")
+    result = table(path, "test run")
+    assert cells(result.stdout, "cmfb_stability")[6] == "extracted gmcell"
+
+
 def test_schematic_bench_keeps_its_netlist(cases, tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nlevelup_high,tt,3.3,V,schematic\n")
@@ -96,6 +104,26 @@ def test_datasheet_spans_plain_corners(tmp_path, order):
     assert result.returncode == 0, result.stderr
     fc = [line for line in result.stdout.splitlines() if "| fc_trimmed |" in line][0]
     assert [field.strip() for field in fc.strip("|").split("|")][1:5] == ["fc_trimmed", "0.85", "1", "1.1"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_datasheet_takes_the_worst_of_several_values_at_a_corner(tmp_path, order):
+    # cmfb_stability has a lower limit and a value for each node; thd_200k an upper one.
+    extra = ["cmfb_stability,tt,76.5,deg,schematic", "cmfb_stability,tt,85.9,deg,schematic",
+             "cmfb_stability,ss_cold,88.6,deg,schematic", "cmfb_stability,ss_cold,80.2,deg,schematic",
+             "cmfb_stability,ff_cold,74.0,deg,schematic",
+             "thd_200k,tt,-65.9,dBc,schematic", "thd_200k,tt,-60.0,dBc,schematic",
+             "thd_200k,ss_hot,-70.0,dBc,schematic", "thd_200k,ss_hot,-67.2,dBc,schematic"]
+    path = write_values(tmp_path / "values.csv", extra[::order], skip={"cmfb_stability", "thd_200k"})
+    result = table(path, "test run", "--datasheet")
+    assert result.returncode == 0, result.stderr
+    fields = {}
+    for line in result.stdout.splitlines():
+        parts = [field.strip() for field in line.strip("|").split("|")]
+        if len(parts) > 4:
+            fields[parts[1]] = parts[2:5]
+    assert fields["cmfb_stability"] == ["74", "76.5", "80.2"]
+    assert fields["thd_200k"] == ["-67.2", "-60", "-60"]
 
 
 def test_datasheet_fails_on_a_row_without_corner_value(tmp_path):
@@ -189,3 +217,35 @@ def test_range1_table_fails_without_a_range_value(tmp_path):
     result = table(path, "test run", "--range1")
     assert result.returncode != 0
     assert "thd_range1 has no value at a plain corner" in result.stderr
+
+
+# MISMATCH TABLE
+@pytest.mark.parametrize("order", [1, -1])
+def test_mismatch_table_gives_the_least_sample_beside_the_matched_value(tmp_path, order):
+    samples = ["psrr_range1_mismatch,tt range=1 sample 1,70.5,dB,schematic",
+               "psrr_range1_mismatch,tt range=1 sample 2,61.5,dB,schematic",
+               "psrr_range1_mismatch,tt range=1 sample 3,78.9,dB,schematic",
+               "psrr_range1_mismatch,ss_cold range=1 sample 1,59.3,dB,schematic",
+               "psrr_range1_mismatch,ss_cold range=1 sample 2,83.1,dB,schematic"]
+    lines = ["row,where,value,unit,netlist", "psrr_range1,tt range=1,118.0,dB,schematic",
+             "psrr_range1,ss_cold range=1,98.1,dB,schematic", "psrr_range1,ss_hot range=1,99.3,dB,schematic"]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines + samples[::order]) + "\n")
+    result = table(path, "test run", "--mismatch", "psrr_range1,psrr_range1_mismatch")
+    assert result.returncode == 0, result.stderr
+    assert cells(result.stdout, "tt range=1")[1:4] == ["118", "3", "61.5"]
+    assert cells(result.stdout, "ss_cold range=1")[1:4] == ["98.1", "2", "59.3"]
+    assert "ss_hot" not in result.stdout
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["psrr_mismatch,tt sample 1,70.5,dB,schematic"], "psrr_1mhz has no value at tt"),
+    (["psrr_1mhz,tt,92.2,dB,schematic", "psrr_mismatch,tt,70.5,dB,schematic"], "at tt is not a sample"),
+    (["psrr_1mhz,tt,92.2,dB,schematic"], "psrr_mismatch has no samples"),
+])
+def test_mismatch_table_fails_on_bad_input(tmp_path, lines, message):
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(["row,where,value,unit,netlist"] + lines) + "\n")
+    result = table(path, "test run", "--mismatch", "psrr_1mhz,psrr_mismatch")
+    assert result.returncode != 0
+    assert message in result.stderr
