@@ -88,7 +88,8 @@ hand calculation. No limit of the specification was eased for any of them.
        run sweeps all eight codes at 27 C; samples and the common-mode ends
        simulate only the codes that the successive approximation visits, and
        only the base run adds codes 0 and 7 at the corner.
-     - doc/ci_time.md, from the clean-clone CI run.
+     - doc/ci_time.md: the CI run of 1dd3a5a took 133 CPU-minutes of user
+       time.
    * - R2-1
      - serious
      - The psrr bench runs on a matched netlist. If the internal common mode
@@ -246,8 +247,9 @@ hand calculation. No limit of the specification was eased for any of them.
        puts one Tian probe between them, every node at code 0, at both ranges.
        The admittance ratio is printed as ``admittance_pm_deg``. The old and new
        margins are side by side in doc/design_notes.md.
-     - Locked row ``cmfb_stability``, every corner, both ranges;
-       ``tests/test_merge_fingers.py`` for the split.
+     - Locked row ``cmfb_stability``, every corner, both ranges (72.4 deg
+       worst, ss_hot_lowres, CI run of 1dd3a5a); ``tests/test_merge_fingers.py``
+       for the split.
    * - R5-2
      - serious
      - The psrr row was met on a matched netlist, which makes almost no
@@ -257,7 +259,8 @@ hand calculation. No limit of the specification was eased for any of them.
      - PSRR under mismatch at every corner, 10 samples each; the datasheet
        quotes the least value over the mismatch runs beside the matched one.
      - Project row ``psrr_mismatch``, every corner, 10 samples, and
-       ``psrr_range1_mismatch`` at tt and ss_cold, 10 samples.
+       ``psrr_range1_mismatch`` at tt and ss_cold, 10 samples (least 63.0 and
+       59.3 dB, ss_cold, CI run of 1dd3a5a).
    * - R6-1
      - serious
      - Once the banks and the bias are drawn, fault_circuit and
@@ -268,8 +271,9 @@ hand calculation. No limit of the specification was eased for any of them.
        this step both blocks are still schematic and both faults still move
        their rows. The range step plants fault_range (bits 0 and 1 of the
        range gates swapped).
-     - fault_range, caught by ``range_ratio``; the two circuit faults in the
-       next step.
+     - fault_range, caught by ``range_ratio`` in the CI run of 1dd3a5a, at the
+       corners whose chosen code has unequal bits 0 and 1 (codes 1 and 6), where
+       range 1 adds the wrong units; the two circuit faults in the next step.
    * - R6-2
      - serious
      - fc_trim_boundary's scale is read only by the schematic bank's fixed part,
@@ -294,14 +298,16 @@ hand calculation. No limit of the specification was eased for any of them.
      - Range 1's 100 kHz gain comes from the range-change transient; THD at
        range 1 at tt and ss_cold; noise at range 1 at tt; the noise bench
        solves its operating point once (21 to under 1 CPU-minute).
-     - doc/ci_time.md, from the clean-clone CI run.
+     - doc/ci_time.md: the CI run of 1dd3a5a took 133 CPU-minutes of user
+       time.
    * - R6-5
      - serious
      - The signal-path guards of psrr and noise hold the gain at 1 MHz, which is
        the corner at range 1, so they either fail there or let a dead filter
        pass.
      - Range 1's guards are at 500 kHz, within 1 dB.
-     - Rows ``psrr_signal_path_range1`` and ``noise_signal_path_range1``.
+     - Rows ``psrr_signal_path_range1`` and ``noise_signal_path_range1``, CI
+       run of 1dd3a5a.
 
 The review of the built model and logic found sound, by simulation: the control
 sequences (reset, en_req pulses shorter than a clock, trim loads held or given

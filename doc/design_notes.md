@@ -326,6 +326,13 @@ Failures met while the first circuit was brought up, with their cause and fix.
   reads 1.5 to 2.5 deg more than range 0, because the range switches add
   common-mode capacitance and lower the crossover.
 
+- KLU was tried on the cmfb_loop deck to cut its 2 to 3.6 minutes a corner.
+  At ff_cold every operating point failed gmin and source stepping. With the
+  pseudo-transient's supply ramp of 5 us, the analyses after the first ran at
+  the ramp's start and found no crossover at most nodes; with no ramp the
+  margins were right (73.9 deg at n1) but the corner took 598 s against
+  150 s. The deck keeps the default solver.
+
 ## Noise bench run time
 
 - The noise bench took 21 CPU-minutes over the five corners, 11 at ss_cold.

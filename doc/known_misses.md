@@ -46,6 +46,20 @@ of them fails CI. Each was found by running the case here.
   trim search's passes at the corner ran at 27 C, and no test or row saw it. The
   plot script's check of the last analysis temperature found it.
 
+- The capbank bench's level check of the shifted trim and range lines never
+  fired until the fix written in doc/design_notes.md (Range section of the
+  banks): its worst error always read 0 V. No row saw it, because every run had
+  the right levels; a copy of the deck with a wrong expected code showed it.
+- Where gmin and source stepping fail, the capbank and psrr benches take the
+  operating point from ngspice's pseudo-transient (signoff notes this for both
+  in the CI run of 1dd3a5a). That point is the state after 20 us, not the DC
+  solution: in the capbank deck at ss_cold, range 0 and code 3, the lone bank's
+  sides sat at 1.233 V where the DC solution that converged with the range
+  lines tied to the rails gave 1.271 V (1 Mohm to vcm and the bank's plates),
+  and the middle node 5 mV off. The capacitance that the bench prints comes from
+  MIM and switches whose values hardly move with those voltages; how far the
+  figures move was not measured.
+
 ## In the project's tests
 
 - A copy of layout/rules.py that counts violating edge pairs instead of merged
