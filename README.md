@@ -53,8 +53,10 @@ pex, the gm_rout row and the planted layout fault. signoff/pending is empty. The
 whole of .ci/run took 1194 s of wall time on 8 cores and 133 CPU-minutes of
 user time (`/usr/bin/time -v`, empty HOME); doc/ci_time.md gives the CPU time
 of each bench. The commits after 1dd3a5a change only documents, the table
-generator and its tests; on a clean clone of them with an empty HOME `make
-test` passed (498 tests), and the sign-off runs were not repeated.
+generator and its tests. The CI run of commit 4b69ec7 on a clean clone with an
+empty HOME (498 tests passed) gave the same verdicts, the same table to the
+digits shown and an empty signoff/pending, in 1196 s and 132 CPU-minutes of
+user time; the commit after it changes only this paragraph.
 
 The gmcell is the extracted layout in every position of every bench that
 simulates it ("extracted gmcell"); every other block is its schematic. The model
