@@ -26,31 +26,41 @@ bench: extracted
 signoff: extracted
 	$(SIGNOFF) run $(CONFIG)
 
-# OWN RULE CHECKS
-rules:
-	@counts=$$($(PYTHON) layout/rules.py build/gds/gmcell.gds) || exit 1; \
-	echo "$$counts"; \
-	echo "$$counts" | awk '$$2 != "=" || $$3 != 0 { bad = 1 } END { exit (NR == 0 || bad) }'
-
-# DRAWN GMCELL
-# Magic writes one device per gate finger; the filter simulates the netlist with
-# parallel fingers merged, which signoff's lvs and pex hold to the layout.
+# DRAWN CELLS
+# Each drawn cell CELL has its drawing script, its configuration
+# signoff/CELL.toml and the GDS build/gds/CELL.gds. Magic writes one device per
+# gate finger; the filter simulates the netlist with parallel fingers merged,
+# which signoff's lvs and pex hold to the layout.
 PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN ?= gmcell
+SCRIPTS ?= gmcell
 
-.PHONY: layout layout-png extracted
+.PHONY: layout layout-png extracted $(DRAWN:%=extracted-%)
 layout:
-	$(PYTHON_EXE) layout/gmcell.py
+	for script in $(SCRIPTS); do $(PYTHON_EXE) layout/$$script.py || exit 1; done
 
 # signoff refuses a configuration whose extracted netlist is not made yet, so
-# Magic's extraction runs from a copy of signoff/gmcell.toml without that key.
+# Magic's extraction runs from a copy of the cell's configuration without that key.
 extracted: layout
-	sed '/^extracted = /d' signoff/gmcell.toml > build/gmcell_extract.toml
-	$(SIGNOFF) extract build/gmcell_extract.toml gmcell
-	$(PYTHON) layout/merge_fingers.py build/extracted/gmcell.spice build/extracted/gmcell_merged.spice \
-		--probe build/extracted/gmcell_probe.spice
+	$(MAKE) $(DRAWN:%=extracted-%)
+
+$(DRAWN:%=extracted-%): extracted-%:
+	mkdir -p build
+	sed '/^extracted = /d' signoff/$*.toml > build/$*_extract.toml
+	$(SIGNOFF) extract build/$*_extract.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice build/extracted/$*_merged.spice \
+		$(if $(filter gmcell,$*),--probe build/extracted/gmcell_probe.spice)
 
 layout-png: layout
-	$(PYTHON_EXE) layout/gmcell_png.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/layout_png.py $$cell || exit 1; done
+
+# OWN RULE CHECKS
+rules:
+	@status=0; for cell in $(DRAWN); do \
+	  counts=$$($(PYTHON) layout/rules.py build/gds/$$cell.gds) || { echo "rules: $$cell failed"; status=1; continue; }; \
+	  echo "$$counts" | sed "s/^/$$cell /"; \
+	  echo "$$counts" | awk '$$2 != "=" || $$3 != 0 { bad = 1 } END { exit (NR == 0 || bad) }' || status=1; \
+	done; exit $$status
 
 # LOCKED LIMITS
 lock:

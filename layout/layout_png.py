@@ -4,8 +4,11 @@ import sys
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "gds", "gmcell.gds")
-PNG = os.path.join(ROOT, "doc", "gmcell_layout.png")
+if len(sys.argv) != 2:
+    sys.exit("usage: layout_png.py CELL")
+CELL = sys.argv[1]
+GDS = os.path.join(ROOT, "build", "gds", f"{CELL}.gds")
+PNG = os.path.join(ROOT, "doc", f"{CELL}_layout.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 SIZE = 1600          # pixels along the longer side
 
@@ -21,7 +24,8 @@ view.load_layer_props(LYP)
 view.max_hier()
 
 # Markers and implants hide the devices, so only wells, diffusion, poly and metals are shown.
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (31, 0), (128, 0),
+         (49, 0), (50, 0), (66, 0), (67, 0), (36, 0), (125, 0), (126, 0)}
 layer = view.begin_layers()
 while not layer.at_end():
     props = layer.current()

@@ -229,7 +229,7 @@ make test
 | `make signoff` | the whole sign-off of signoff/alrif.toml |
 | `make extracted` | the GDS, Magic's netlist and the merged netlist of the gmcell |
 | `make rules` | LU.b and the wide-metal spacing on the gmcell's GDS |
-| `make layout-png` | doc/gmcell_layout.png from the GDS |
+| `make layout-png` | doc/CELL_layout.png of every drawn cell from its GDS |
 | `make crossings` | every block's short bench at the crossings (doc/crossings.md) |
 | `make mismatch` | the mismatch record of doc/mismatch.md |
 | `make plots` | the datasheet's plots in doc/plots/ from a sign-off run's folders |
@@ -249,7 +249,7 @@ each bench.
 | model/ | the real-number model and its step-response testbench |
 | rtl/ | alrif_ctrl |
 | flow/ | the OpenROAD flow's configuration, constraints and scripts for alrif_ctrl |
-| layout/ | the gmcell's drawing script, its picture script, the finger merger and the rule script |
+| layout/ | the drawing primitives, the drawing script of each drawn cell, the picture script, the finger merger and the rule script |
 | benches/ | ngspice decks, the test fixture, the trim search (ac_trim.py), the model, logic and flow benches, and the crossings and mismatch configurations |
 | meas/ | measurement scripts: THD, -3 dB corner, trim search, step response, settling after a range change |
 | tests/ | tests of the scripts, inputs in tests/cases/, planted faults in tests/faults/ |
