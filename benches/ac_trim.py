@@ -25,9 +25,37 @@ CIRCUIT = """
 .include {root}/cells/alrif.spice
 .include {root}/benches/fixture.spice
 .param code=3 range=0
-Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif cscale={cscale}
+Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} range={{range}} powered=1
 """
+
+# BOUNDARY CASE
+# The drawn banks have fixed sizes, so the boundary case's extra fixed
+# capacitance, (cscale - 1) of each node's fixed share, stands across the
+# node as two antiparallel kit capacitors. It doubles at range 1, as the range
+# section doubles the fixed part.
+NODES = (
+    ("xdut.n1p", "xdut.n1n", 2.459e-12),
+    ("xdut.xl2.xp", "xdut.xl2.xn", 6.438e-12),
+    ("xdut.n3p", "xdut.n3n", 7.958e-12),
+    ("xdut.xl4.xp", "xdut.xl4.xn", 6.438e-12),
+    ("xdut.n5p", "xdut.n5n", 2.459e-12),
+)
+FIXED_SHARE = 0.754
+MIM_F_PER_M2 = 1.5e-3
+
+
+def boundary_lines(cscale):
+    if cscale < 1:
+        raise SystemExit(f"ac_trim: cscale {cscale} is below 1, and the boundary case can only add capacitance")
+    lines = []
+    for index, (plus, minus, cnode) in enumerate(NODES, 1):
+        half = (cscale - 1)*FIXED_SHARE*cnode/2
+        side = f"{{sqrt({half:.6e}*(1 + range)/{MIM_F_PER_M2})}}"
+        lines.append(f"XCextra{index}a {plus} {minus} cap_cmim w={side} l={side}")
+        lines.append(f"XCextra{index}b {minus} {plus} cap_cmim w={side} l={side}")
+    return "\n".join(lines)
+
 
 # Gmin stepping and source stepping first; where they fail, a pseudo-transient
 # with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
@@ -134,7 +162,8 @@ def write_deck(path, header, netlist, dcm, cscale):
         "* Alrif trim search and AC response",
         search_header(header),
         f".include {netlist}",
-        CIRCUIT.format(root=ROOT, cscale=cscale, dcm=dcm),
+        CIRCUIT.format(root=ROOT, dcm=dcm),
+        boundary_lines(cscale) if cscale != 1 else "",
         ".option method=gear klu",
         ".end",
     ]

@@ -18,23 +18,23 @@ Xin_a inp inn n1p n1n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xin_b inp inn n1p n1n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xterm_1 n1n n1p n1p n1n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xreturn_2a n2n n2p n1p n1n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
-Xc1 n1p n1n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank cnode=2.459p cpar=0.08p
+Xc1 n1p n1n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_c1
 
 Xsense_2a n1p n1n n2p n2n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xsense_2b n3n n3p n2p n2n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
-Xcl2 n2p n2n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank cnode=6.438p cpar=0.05p
+Xcl2 n2p n2n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_cl
 
 Xreturn_2b n2p n2n n3p n3n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xreturn_4a n4n n4p n3p n3n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
-Xc3 n3p n3n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank cnode=7.958p cpar=0.06p
+Xc3 n3p n3n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_c3
 
 Xsense_4a n3p n3n n4p n4n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xsense_4b n5n n5p n4p n4n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
-Xcl4 n4p n4n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank cnode=6.438p cpar=0.05p
+Xcl4 n4p n4n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_cl
 
 Xreturn_4b n4p n4n n5p n5n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
 Xterm_5 n5n n5p n5p n5n vcm vbn vbcn vbp vbcp vdd_cells 0 gmcell
-Xc5 n5p n5n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank cnode=2.459p cpar=0.07p
+Xc5 n5p n5n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_c1
 
 * BUFFER
 Vbuffer_supply vdd vdd_buffer 0

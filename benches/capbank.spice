@@ -39,6 +39,17 @@ Xwr0 r0 0 cparasitic c=30f
 Xwr1 r1 0 cparasitic c=30f
 Xwr2 r2 0 cparasitic c=30f
 
+* LINE PROBES
+* Extraction renames the devices inside a drawn bank, so the trim and range
+* lines are read on small gates of the deck's own.
+Xprobe_t0 0 t0 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_t1 0 t1 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_t2 0 t2 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_r 0 r 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_r0 0 r0 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_r1 0 r1 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+Xprobe_r2 0 r2 0 0 sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
 * BIAS
 Xbias vdd 0 vbn vbcn vbp vbcp vcm bias_ok vdd 0 bias
 Cvcm vcm 0 10p
@@ -54,9 +65,9 @@ Xreturn_2b vcm vcm n3p n3n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xreturn_4a vcm vcm n3p n3n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xsense_2b n3n n3p n2p n2n vcm vbn vbcn vbp vbcp vdd 0 gmcell
 Xsense_4a n3p n3n n4p n4n vcm vbn vbcn vbp vbcp vdd 0 gmcell
-Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
-Xcl2 n2p n2n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
-Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
+Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c3
+Xcl2 n2p n2n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_cl
+Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_cl
 XRn2 n2p n2n 0 rppd w=1u l=77u b=0   $ 20 kohm
 XRn4 n4p n4n 0 rppd w=1u l=77u b=0   $ 20 kohm
 Xwn3p n3p 0 cparasitic c=20f
@@ -74,7 +85,7 @@ Imiddlen 0 n3n dc 0 ac -0.5
 * differential conductance is taken off its admittance.
 Rbankp vcm bankp 1meg
 Rbankn vcm bankn 1meg
-Xbank bankp bankn t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
+Xbank bankp bankn t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c3
 Ibankp 0 bankp dc 0 ac 0.5
 Ibankn 0 bankn dc 0 ac -0.5
 
@@ -104,20 +115,20 @@ foreach code 3 0 7
 * SHIFTED TRIM AND RANGE LEVELS
 * A latch left between its states by the operating point would read as a
 * wrong code, so every line must lie within 10% of its rail. The lines are
-* read at the operating point of the ac above, as the gate voltages of
-* switches in the middle bank (vgs + vsb, every bulk on vss), so the check
-* and the measurement share one operating point.
+* read at the operating point of the ac above, as the gate voltages of the
+* deck's own probe devices, so the check and the measurement share one
+* operating point.
   let bits = vector(3)
   let bits[0] = $code - 2*floor($code/2)
   let bits[1] = floor($code/2) - 2*floor($code/4)
   let bits[2] = floor($code/4)
-  let line_t0 = @n.xc3.xsp0a.nsg13_hv_nmos[vgs] + @n.xc3.xsp0a.nsg13_hv_nmos[vsb]
-  let line_t1 = @n.xc3.xsp1a.nsg13_hv_nmos[vgs] + @n.xc3.xsp1a.nsg13_hv_nmos[vsb]
-  let line_t2 = @n.xc3.xsp2a.nsg13_hv_nmos[vgs] + @n.xc3.xsp2a.nsg13_hv_nmos[vsb]
-  let line_r = @n.xc3.xrfp.nsg13_hv_nmos[vgs] + @n.xc3.xrfp.nsg13_hv_nmos[vsb]
-  let line_r0 = @n.xc3.xrp0.nsg13_hv_nmos[vgs] + @n.xc3.xrp0.nsg13_hv_nmos[vsb]
-  let line_r1 = @n.xc3.xrp1.nsg13_hv_nmos[vgs] + @n.xc3.xrp1.nsg13_hv_nmos[vsb]
-  let line_r2 = @n.xc3.xrp2.nsg13_hv_nmos[vgs] + @n.xc3.xrp2.nsg13_hv_nmos[vsb]
+  let line_t0 = @n.xprobe_t0.nsg13_hv_nmos[vgs]
+  let line_t1 = @n.xprobe_t1.nsg13_hv_nmos[vgs]
+  let line_t2 = @n.xprobe_t2.nsg13_hv_nmos[vgs]
+  let line_r = @n.xprobe_r.nsg13_hv_nmos[vgs]
+  let line_r0 = @n.xprobe_r0.nsg13_hv_nmos[vgs]
+  let line_r1 = @n.xprobe_r1.nsg13_hv_nmos[vgs]
+  let line_r2 = @n.xprobe_r2.nsg13_hv_nmos[vgs]
   let error0 = abs(line_t0 - bits[0]*supply)
   let error1 = abs(line_t1 - bits[1]*supply)
   let error2 = abs(line_t2 - bits[2]*supply)

@@ -62,27 +62,27 @@ Xin_a inp inn c1p c1n vcm vbn vbcn vbp vbcp vdd 0 ref1 gate1 gmcell_probe
 Xin_b inp inn c1p c1n vcm vbn vbcn vbp vbcp vdd 0 ref1 gate1 gmcell_probe
 Xterm_1 n1n n1p c1p c1n vcm vbn vbcn vbp vbcp vdd 0 ref1 gate1 gmcell_probe
 Xreturn_2a n2n n2p c1p c1n vcm vbn vbcn vbp vbcp vdd 0 ref1 gate1 gmcell_probe
-Xc1 n1p n1n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=2.459p cpar=0.08p
+Xc1 n1p n1n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c1
 
 * INDUCTOR NODE 2
 Xsense_2a n1p n1n c2p c2n vcm vbn vbcn vbp vbcp vdd 0 ref2 gate2 gmcell_probe
 Xsense_2b n3n n3p c2p c2n vcm vbn vbcn vbp vbcp vdd 0 ref2 gate2 gmcell_probe
-Xcl2 n2p n2n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
+Xcl2 n2p n2n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_cl
 
 * NODE 3
 Xreturn_2b n2p n2n c3p c3n vcm vbn vbcn vbp vbcp vdd 0 ref3 gate3 gmcell_probe
 Xreturn_4a n4n n4p c3p c3n vcm vbn vbcn vbp vbcp vdd 0 ref3 gate3 gmcell_probe
-Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=7.958p cpar=0.06p
+Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c3
 
 * INDUCTOR NODE 4
 Xsense_4a n3p n3n c4p c4n vcm vbn vbcn vbp vbcp vdd 0 ref4 gate4 gmcell_probe
 Xsense_4b n5n n5p c4p c4n vcm vbn vbcn vbp vbcp vdd 0 ref4 gate4 gmcell_probe
-Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=6.438p cpar=0.05p
+Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_cl
 
 * NODE 5
 Xreturn_4b n4p n4n c5p c5n vcm vbn vbcn vbp vbcp vdd 0 ref5 gate5 gmcell_probe
 Xterm_5 n5n n5p c5p c5n vcm vbn vbcn vbp vbcp vdd 0 ref5 gate5 gmcell_probe
-Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank cnode=2.459p cpar=0.07p
+Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c1
 Xbuffer n5p n5n outp outn vbp vdd 0 buffer
 
 * WIRE LOADS

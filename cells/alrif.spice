@@ -1,10 +1,5 @@
 * Alrif fifth-order Butterworth low-pass, 2 MHz, doubly terminated gm-C ladder
-.subckt alrif inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd vss cscale=1
-
-* NODE PARASITICS
-* Differential capacitance that the cells and wires add to each node, taken
-* off the fixed capacitor of its bank.
-.param cpar1=0.08p cpar3=0.06p cpar5=0.07p cparl=0.05p
+.subckt alrif inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd vss
 
 * CONTROL LEVEL SHIFTERS
 Xup_en en en_hv en_hvb vddd vdd vss levelup
@@ -28,20 +23,20 @@ Xin_b inp inn n1p n1n vcm vbn vbcn vbp vbcp vdd vss gmcell
 
 * SOURCE TERMINATION
 Xterm_1 n1n n1p n1p n1n vcm vbn vbcn vbp vbcp vdd vss gmcell
-Xc1 n1p n1n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank cnode=2.459p cpar={cpar1} cscale={cscale}
+Xc1 n1p n1n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank_c1
 
 * SERIES INDUCTOR L2
-Xl2 n1p n1n n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vcm vbn vbcn vbp vbcp vdd vss gyrator cl=6.438p cpar={cparl} cscale={cscale}
+Xl2 n1p n1n n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vcm vbn vbcn vbp vbcp vdd vss gyrator
 
 * MIDDLE NODE
-Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank cnode=7.958p cpar={cpar3} cscale={cscale}
+Xc3 n3p n3n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank_c3
 
 * SERIES INDUCTOR L4
-Xl4 n3p n3n n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vcm vbn vbcn vbp vbcp vdd vss gyrator cl=6.438p cpar={cparl} cscale={cscale}
+Xl4 n3p n3n n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vcm vbn vbcn vbp vbcp vdd vss gyrator
 
 * LOAD TERMINATION
 Xterm_5 n5n n5p n5p n5n vcm vbn vbcn vbp vbcp vdd vss gmcell
-Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank cnode=2.459p cpar={cpar5} cscale={cscale}
+Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank_c1 ; one drawn size serves C1 and C5
 
 * OUTPUT BUFFER
 Xbuffer n5p n5n outp outn vbp vdd vss buffer
