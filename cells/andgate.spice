@@ -1,17 +1,49 @@
 * Alrif AND gate at VDD, range and a trim bit into the range unit switches and their plate clamps
 .subckt andgate a b y yb vdd vss
 
-* NAND
-XM1 yb a vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XM2 yb b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
-XM3 yb a mid vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u ; series pair at twice the width
-XM4 mid b vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u
+* NAND AND ITS COMPLEMENT
+XM1 n a vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM2 n b vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM3 n a mid vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; series pair, two gate loads only
+XM4 mid b vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM5 nb n vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM6 nb n vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u
 
-* DRIVER
-XM5 y yb vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2 as=3p ad=3p ps=13u pd=13u ; 1 pF of switch gates below 20 ns at ss_hot
-XM6 y yb vss vss sg13_hv_nmos w=3u l=0.45u ng=1 as=1.5p ad=1.5p ps=7u pd=7u
+* SWITCH SIDE
+* The NOR senses yb itself, after its driver, so y cannot rise while the
+* clamps still conduct. Its pull-up is weak, which puts the trip point for
+* yb near the NMOS threshold and delays only the rising edge of y.
+XM7 sy_stack n vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; weak, trips near Vt of yb
+XM8 sy yb sy_stack vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; weak, trips near Vt of yb
+XM9 sy n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM10 sy yb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u ; strong against XM7 and XM8
+XM11 sy_drive sy vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u ; predriver, fanout 4
+XM12 sy_drive sy vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; predriver, fanout 4
+XM13 y sy_drive vdd vdd sg13_hv_pmos w=6u l=0.4u ng=2 as=3p ad=3p ps=13u pd=13u ; 0.8 pF of switch gates and wire
+XM14 y sy_drive vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u ; opens the switches first
+
+* CLAMP SIDE
+* The same structure with the roles swapped: yb rises only once y is below
+* the NMOS threshold, so the clamps close after the switches have opened.
+XM15 syb_stack nb vdd vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; weak, trips near Vt of y
+XM16 syb y syb_stack vdd sg13_hv_pmos w=0.5u l=2u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; weak, trips near Vt of y
+XM17 syb nb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
+XM18 syb y vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u ; strong against XM15 and XM16
+XM19 syb_drive syb vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; predriver, fanout 3
+XM20 syb_drive syb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; predriver, fanout 3
+XM21 yb syb_drive vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u ; 0.15 pF of clamp gates and wire
+XM22 yb syb_drive vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u ; releases the clamps first
 
 * WIRE LOADS
-Xw1 yb vss cparasitic c=3f
-Xw2 mid vss cparasitic c=1f
+Xw1 n vss cparasitic c=3f
+Xw2 nb vss cparasitic c=2f
+Xw3 mid vss cparasitic c=1f
+Xw4 sy vss cparasitic c=2f
+Xw5 syb vss cparasitic c=2f
+Xw6 sy_drive vss cparasitic c=3f
+Xw7 syb_drive vss cparasitic c=2f
+Xw8 sy_stack vss cparasitic c=1f
+Xw9 syb_stack vss cparasitic c=1f
+Xw10 y vss cparasitic c=5f ; feedback run to the clamp side
+Xw11 yb vss cparasitic c=5f ; feedback run to the switch side
 .ends andgate
