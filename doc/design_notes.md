@@ -296,6 +296,49 @@ Failures met while the first circuit was brought up, with their cause and fix.
   warned of PWL time points that do not increase. The second edge now
   defaults to 2 s.
 
+## Range drive
+
+- The first range AND gate was a NAND with an inverter behind it. The NAND
+  output drives the plate clamps of a range unit and the inverter its series
+  switches, so when range fell the clamp gate rose before the switch gate
+  fell, and both conducted. At tt, code 3 and a 100 kHz tone, with bit 1's
+  lines probed and times taken from the range shifter's output crossing
+  VDD/2, the clamp passed 0.61 V (its threshold) at +0.53 ns while the switch
+  gate fell below 2.19 V (where the switch stops with the node at 1.34 V) only
+  at +1.70 ns. n1's common mode fell from 1.340 to 0.800 V, n3's to 0.907 V and
+  the output's from 2.127 to 1.665 V, and the range_step bench read 462 mV of
+  output common-mode excursion on the falling edge (341 to 584 mV over the
+  corners in CI). The rising edge overlapped by 0.1 ns.
+- The gate is now break-before-make. Each output is a NOR with a predriver
+  and driver behind it, y from NOR(nand, yb) and yb from NOR(and, y), and each
+  NOR senses the other side's driven line after its driver, not the other
+  NOR's output, so the 0.8 pF of switch gates and wire on bit 2's line cannot
+  hide a late edge. The NOR pull-ups are two weak PMOS in series against a
+  strong pull-down, which puts the trip point near the NMOS threshold and
+  delays only the rising output. The NAND always holds one NOR low, so there is
+  no latch and the operating point is unique.
+- After the change, at tt with the same probes, the switch gate is below
+  0.61 V at +0.94 ns and the clamp passes 0.61 V at +2.80 ns when range falls,
+  and the clamp is below 0.61 V at +0.93 ns and the switch gate above it at
+  +3.17 ns when range rises: 2.06 and 2.24 ns of dead time. The gate alone with
+  bit 2's load kept 1.2 to 3.7 ns of dead time at every process corner at -40
+  and 125 C and at 3.0 and 3.6 V. n1's common mode now dips to 1.289 V and the
+  output's to 2.086 V. What remains is the channel charge of the range
+  switches, about 95 mV on n3, three quarters of it from the fixed range parts
+  that the range shifter drives directly.
+- range_step on the schematic banks and bias, every corner: excursion up and
+  down 22.7 and 40.9 mV at tt, 11.1 and 28.3 mV at ss_cold, 7.4 and 23.6 mV at
+  ss_hot, 42.5 and 61.2 mV at ff_cold, 7.2 and 23.3 mV at ss_hot_lowres, and
+  the rows range_cm_excursion_up and range_cm_excursion_down now bound both
+  at 0.15 V. ff_cold is the worst, because the switches carry the most channel
+  charge at 3.6 V and cold.
+- With the new gate the capbank bench's lone bank, held at vcm through
+  1 Mohm, ends its pseudo-transient operating point at vcm (1.332 V at tt)
+  instead of 1.107 V, so its range switches have less Vgs and
+  bank_esr_range1_code7_ohm reads 15.4 instead of 14.0 ohm. No row reads that
+  figure. The model's range switch time is taken from it and moves by about
+  0.06 ns.
+
 ## Common-mode loops broken inside the extracted cell
 
 - The probe at the cell pins saw no loop, because each CMFB senses and drives
