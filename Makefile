@@ -123,3 +123,30 @@ plots:
 
 thd-model:
 	$(PYTHON) doc/thd_model.py $(PLOTS_RUNS) --run "$(PLOTS_LABEL)"
+
+# DRAWN CAPACITOR BANKS
+# layout/capbank.py types out the schematic cells and draws the three sizes
+# from cells/capbank_sizes.spice, so a change of the table moves both.
+CAPBANK_SIZES ?= c1 cl c3
+
+.PHONY: layout-capbank extracted-capbank rules-capbank capbank-png
+layout-capbank:
+	$(PYTHON_EXE) layout/capbank.py $(CAPBANK_SIZES)
+
+extracted-capbank: layout-capbank
+	@mkdir -p build/extracted
+	for size in $(CAPBANK_SIZES); do \
+	  sed '/^extracted = /d' signoff/capbank_$$size.toml > build/capbank_$${size}_extract.toml || exit 1; \
+	  $(SIGNOFF) extract build/capbank_$${size}_extract.toml capbank_$$size || exit 1; \
+	  $(PYTHON) layout/merge_fingers.py build/extracted/capbank_$$size.spice build/extracted/capbank_$${size}_merged.spice || exit 1; \
+	done
+
+rules-capbank:
+	@status=0; for size in $(CAPBANK_SIZES); do \
+	  counts=$$($(PYTHON) layout/rules.py build/gds/capbank_$$size.gds) || exit 1; \
+	  echo "capbank_$$size"; echo "$$counts"; \
+	  echo "$$counts" | awk '$$2 != "=" || $$3 != 0 { bad = 1 } END { exit (NR == 0 || bad) }' || status=1; \
+	done; exit $$status
+
+capbank-png: layout-capbank
+	$(PYTHON_EXE) layout/capbank_png.py
