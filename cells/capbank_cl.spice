@@ -10,8 +10,8 @@ XCf2a m p cap_cmim w=21.18u l=10u ; share of the fixed half, less the extracted 
 XCf2b m p cap_cmim w=21.18u l=10u ; share of the fixed half, less the extracted strays
 XCf2c m p cap_cmim w=3.78u l=10u ; share of the fixed half, less the extracted strays
 XCf2d m p cap_cmim w=3.78u l=10u ; share of the fixed half, less the extracted strays
-XCf2e m p cap_cmim w=20.52u l=10u ; share of the fixed half, less the extracted strays
-XCf2f m p cap_cmim w=20.52u l=10u ; share of the fixed half, less the extracted strays
+XCf2e m p cap_cmim w=20.53u l=10u ; share of the fixed half, less the extracted strays
+XCf2f m p cap_cmim w=20.53u l=10u ; share of the fixed half, less the extracted strays
 XCf2g m p cap_cmim w=21.18u l=10u ; share of the fixed half, less the extracted strays
 XCf2h m p cap_cmim w=21.18u l=10u ; share of the fixed half, less the extracted strays
 
@@ -47,15 +47,15 @@ XCr1b rm1 rp1 cap_cmim w=32.79u l=10u ; antiparallel to Cr1a
 XCr2a rp2 rm2 cap_cmim w=66.45u l=10u ; 4 range units of 0.04 cnode with the step's strays
 XCr2b rm2 rp2 cap_cmim w=66.45u l=10u ; antiparallel to Cr2a
 XCrf1a rfp rfm cap_cmim w=22.38u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1b rfp rfm cap_cmim w=41.55u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1b rfp rfm cap_cmim w=41.54u l=10u ; share of the range fixed half, with the node parasitics
 XCrf1c rfp rfm cap_cmim w=21.69u l=10u ; share of the range fixed half, with the node parasitics
 XCrf1d rfp rfm cap_cmim w=22.38u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1e rfp rfm cap_cmim w=42.87u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1e rfp rfm cap_cmim w=42.86u l=10u ; share of the range fixed half, with the node parasitics
 XCrf2a rfm rfp cap_cmim w=22.38u l=10u ; antiparallel to Crf1
-XCrf2b rfm rfp cap_cmim w=41.55u l=10u ; antiparallel to Crf1
+XCrf2b rfm rfp cap_cmim w=41.54u l=10u ; antiparallel to Crf1
 XCrf2c rfm rfp cap_cmim w=21.69u l=10u ; antiparallel to Crf1
 XCrf2d rfm rfp cap_cmim w=22.38u l=10u ; antiparallel to Crf1
-XCrf2e rfm rfp cap_cmim w=42.87u l=10u ; antiparallel to Crf1
+XCrf2e rfm rfp cap_cmim w=42.86u l=10u ; antiparallel to Crf1
 
 * SWITCHES AND CLAMPS
 XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns

@@ -289,44 +289,10 @@ def write_schematic(bank, rows, path):
 
 # DRAWING
 def draw(bank, rows, height, path):
-    KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
-    sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
-    import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    from primitives import Drawing, island_width as finger_extent
 
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(f"capbank_{bank.size}")
-    numbers = {
-        "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-        "Metal2.pin": (10, 2), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-        "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-        "ThickGateOx": (44, 0), "TEXT": (63, 0),
-    }
-    layer = {name: layout.layer(*number) for name, number in numbers.items()}
-
-    def box(name, x0, y0, x1, y1):
-        x0, y0, x1, y1 = (snap(v, 0.005) for v in (x0, y0, x1, y1))
-        top.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-    def square(name, x, y, size):
-        box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def via(number, x, y):
-        lower = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4"}[number]
-        upper = {1: "Metal2", 2: "Metal3", 3: "Metal4", 4: "Metal5"}[number]
-        square(f"Via{number}", x, y, 0.19)
-        square(lower, x, y, 0.29)
-        square(upper, x, y, 0.29)
-
-    def place(name, params, x, y):
-        cell = layout.create_cell(name, "SG13_dev", params)
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x, 0.005), snap(y, 0.005)))))
-        return cell
-
-    def shapes_of(cell, name):
-        found = [s.dbbox() for s in cell.shapes(layer[name]).each() if s.is_box() or s.is_polygon()]
-        return sorted(found, key=lambda b: (b.left, b.bottom))
+    drawing = Drawing(f"capbank_{bank.size}")
+    box, square = drawing.box, drawing.square
 
     # ARRAY
     # Each row's pieces are drawn left to right; runs of one top net share a
@@ -335,9 +301,8 @@ def draw(bank, rows, height, path):
     # not sit on a MIM.
     tracks = {}          # (row, net) -> [y, x_min, x_max]
     pitch = height + ROW_GAP
-    y_base = 0.0
     for index, row in enumerate(rows):
-        yb = y_base + (len(rows) - 1 - index) * pitch
+        yb = (len(rows) - 1 - index) * pitch
         pieces = []
         if row["ends"]:
             pieces.append((row["ends"][0], "end"))
@@ -349,7 +314,7 @@ def draw(bank, rows, height, path):
             for net in (piece.top, piece.bottom):
                 if net not in nets:
                     nets.append(net)
-        tops = [p.top for p, _ in pieces]
+        tops = [piece.top for piece, _ in pieces]
         order = [n for n in nets if n in tops] + [n for n in nets if n not in tops]
         # Two switched nets side by side would make one bit's step depend on
         # another's state, so a quiet net or a vss shield lies between them.
@@ -368,30 +333,28 @@ def draw(bank, rows, height, path):
             if "~" in net:
                 tracks[(index, net)] = [level[net], 0.0, 0.0]
 
+        def reach(net, x):
+            entry = tracks.setdefault((index, net), [level[net], x, x])
+            entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
+
         x = -row_extent(row) / 2
         previous = None
-        segment_start = None
-        for number, (piece, part) in enumerate(pieces):
+        for piece, part in pieces:
             if previous is not None:
                 x += TAP_GAP if previous[1] != part else GAP
-            place("cmim", {"w": f"{piece.width:.2f}u", "l": f"{height:.2f}u"}, x, yb)
+            drawing.place("cmim", {"w": f"{piece.width:.2f}u", "l": f"{height:.2f}u"}, x, yb)
             # bottom plate to its track, in the Metal5 rim beyond the MIM
-            via(4, x - 0.3, level[piece.bottom])
-            tracks.setdefault((index, piece.bottom), [level[piece.bottom], x - 0.3, x - 0.3])
-            entry = tracks[(index, piece.bottom)]
-            entry[1], entry[2] = min(entry[1], x - 0.3), max(entry[2], x - 0.3)
+            drawing.via4(x - 0.3, level[piece.bottom])
+            reach(piece.bottom, x - 0.3)
             if previous is not None and previous[1] == part:
                 box("TopMetal1", previous[2] - 1.0, yb, x + 1.0, yb + height)
             else:
                 yt = level[piece.top]
                 xt = x - TAP_X
                 box("TopMetal1", xt - 0.82, yt - 0.82, x + 1.5, yt + 0.82)
-                square("TopVia1", xt, yt, 0.42)
-                square("Metal5", xt, yt, 0.82)
-                via(4, xt, yt)
-                tracks.setdefault((index, piece.top), [yt, xt, xt])
-                entry = tracks[(index, piece.top)]
-                entry[1], entry[2] = min(entry[1], xt), max(entry[2], xt)
+                drawing.topvia1(xt, yt)
+                drawing.via4(xt, yt)
+                reach(piece.top, xt)
             previous = (piece, part, x + piece.width)
             x += piece.width
         row["y"] = yb
@@ -426,118 +389,54 @@ def draw(bank, rows, height, path):
         for field in fields:
             xc = column_x[(field, net)]
             box("Metal4", min(xc, x0) - 0.2, y - 0.15, max(xc, x1) + 0.2, y + 0.15)
-            via(3, xc, y)
+            drawing.via3(xc, y)
             column_stops.setdefault((field, net), []).append(y)
     top_y = max(y for y, _, _ in tracks.values())
 
     # SWITCH ROW
-    length = bank.l
+    # The row lies under the lowest MIM rows, which hold only Metal4 and up.
+    # p-side switches sit on the left half and m-side ones mirrored on the right.
     left = switches(bank, "p")
     right = switches(bank, "m")
-    widths = [island_width(d[4], length) for d in left]
-    half = sum(widths) + 1.0 * (len(widths) - 1)
-    strip_width = 2 * half + 2.0
-    height_fet = max(d[3] for d in left)
-    gate_nets = ["t0", "t1", "t2", "rb", "r0b", "r1b", "r2b", "r0", "r1", "r2", "r"]
-    above_levels = [("vss", "vss"), ("p", "m"), ("bp0", "bm0"), ("vss~1",), ("bp1", "bm1"), ("vss~2",),
-                    ("bp2", "bm2"), ("vss~3",), ("rfp", "rfm"), ("vss~4",), ("rp0", "rm0"), ("vss~5",),
-                    ("rp1", "rm1"), ("vss~6",), ("rp2", "rm2")]
-    # The row sits under the lowest MIM rows, which hold only Metal4 and up.
+    islands = [(nets, [gate] * fingers, finger, bank.l) for _, nets, gate, finger, fingers, _ in left]
+    islands += [(list(reversed(nets)), [gate] * fingers, finger, bank.l) for _, nets, gate, finger, fingers, _ in reversed(right)]
+    gate_nets = ["r", "r2", "r1", "r0", "r2b", "r1b", "r0b", "rb", "t2", "t1", "t0"]
+    above = [("vss",), ("p", "m"), ("bp0", "bm0"), ("shield1",), ("bp1", "bm1"), ("shield2",),
+             ("bp2", "bm2"), ("shield3",), ("rfp", "rfm"), ("shield4",), ("rp0", "rm0"), ("shield5",),
+             ("rp1", "rm1"), ("shield6",), ("rp2", "rm2")]
     tie_y = min(row["y"] for row in rows) - 0.6
-    tie_top = tie_y + 0.78
-    below_y = {net: tie_top + 0.45 + 0.6 * (len(gate_nets) - 1 - k) for k, net in enumerate(gate_nets)}
-    y0 = max(below_y.values()) + 1.2
-    above_y = {}
-    for k, pair in enumerate(above_levels):
-        for net in pair:
-            above_y[net] = y0 + height_fet + 0.8 + 0.6 * k
-
-    m2 = {}              # net -> [y, x_min, x_max]
-
-    def m2_stop(net, y, x):
-        entry = m2.setdefault((net, y), [y, x, x])
-        entry[1], entry[2] = min(entry[1], x), max(entry[2], x)
-
-    def draw_device(name, nets, gate, finger, fingers, x):
-        cell = place("nmosHV", {"w": f"{finger * fingers:.2f}u", "l": f"{length}u", "ng": str(fingers)}, x, y0)
-        stripes = [b for b in shapes_of(cell, "Metal1") if b.height() > 0.5]
-        polys = shapes_of(cell, "GatPoly")
-        assert len(stripes) == len(nets) and len(polys) == fingers, (name, len(stripes), len(polys))
-        for stripe, net in zip(stripes, nets):
-            xc = x + stripe.center().x
-            box("Metal1", xc - 0.08, y0 + stripe.top - 0.1, xc + 0.08, above_y[net])
-            via(1, xc, above_y[net])
-            m2_stop(net, above_y[net], xc)
-        for poly in polys:
-            xc = x + poly.center().x
-            box("GatPoly", x + poly.left, y0 - 0.65, x + poly.right, y0 + poly.bottom + 0.05)
-            square("Cont", xc, y0 - 0.5, 0.16)
-            box("Metal1", xc - 0.145, y0 - 0.37, xc + 0.145, below_y[gate])
-            via(1, xc, below_y[gate])
-            m2_stop(gate, below_y[gate], xc)
-
-    x = -strip_width / 2
-    for device, wide in zip(left, widths):
-        draw_device(*device[:5], x)
-        x += wide + 1.0
-    x = strip_width / 2
-    for device, wide in zip(right, widths):
-        x -= wide
-        draw_device(*device[:5], x)
-        x -= 1.0
-    box("ThickGateOx", -strip_width / 2 - 0.27, y0 - 0.52, strip_width / 2 + 0.27, y0 + height_fet + 0.52)
-
-    # substrate tie under the row, on vss
-    tie_left, tie_right = column_x[("left", "vss")] - 0.5, column_x[("right", "vss")] + 0.5
-    place("ptap1", {"w": f"{tie_right - tie_left:.3f}u", "l": "0.78u"}, tie_left, tie_y)
-    tie_track = tie_y + 0.39
-    for k in range(int((tie_right - tie_left - 1.0) / 2.0) + 1):
-        xv = tie_left + 0.5 + 2.0 * k
-        via(1, xv, tie_track)
-        m2_stop("vss", tie_track, xv)
-
-    for name, y in above_y.items():
-        if "~" in name:
-            m2_stop("vss", y, column_x[("left", "vss")])
-            m2_stop("vss", y, column_x[("right", "vss")])
+    tie = drawing.ptap_strip(column_x[("left", "vss")] - 0.5, column_x[("right", "vss")] + 0.5, tie_y)
+    y0 = tie_y + 0.78 + 1.2 + 0.6 * (len(gate_nets) - 1) + 0.45
+    switch_row = drawing.mos_row("n", islands, y0, gate_nets, above)
+    shields = [drawing.new_track("vss", track.y) for name, track in switch_row.above.items() if name.startswith("shield")]
 
     # tracks and columns on the switch side
-    for (net, y), entry in m2.items():
-        if net in gate_nets:
-            continue
-        fields = ["left", "right"] if net == "vss" else [field_of(net)]
-        for field in fields:
-            xc = column_x[(field, net)]
-            m2_stop(net, y, xc)
-            via(2, xc, y)
-            column_stops.setdefault((field, net), []).append(y)
-    for (net, y), (_, x0, x1) in m2.items():
-        box("Metal2", x0 - 0.2, y - 0.15, x1 + 0.2, y + 0.15)
-    for (field, net), ys in column_stops.items():
-        xc = column_x[(field, net)]
-        box("Metal3", xc - 0.15, min(ys) - 0.2, xc + 0.15, max(ys) + 0.2)
-    for xc in shield_x:
-        for (net, y) in m2:
-            if net == "vss":
-                via(2, xc, y)
-        box("Metal3", xc - 0.15, tie_track - 0.2, xc + 0.15, top_y + 0.2)
+    vss_tracks = [tie, switch_row.above["vss"]] + shields
+    for track in vss_tracks:
+        track.xs += [column_x[("left", "vss")], column_x[("right", "vss")]]
+    for (field, net), x in column_x.items():
+        stops = vss_tracks if net == "vss" else [t for n, t in switch_row.above.items() if n == net]
+        for track in stops:
+            if net != "vss":
+                track.xs.append(x)
+            drawing.via2(x, track.y)
+        ys = column_stops.get((field, net), []) + [track.y for track in stops]
+        box("Metal3", x - 0.15, min(ys) - 0.2, x + 0.15, max(ys) + 0.2)
+    for x in shield_x:
+        for track in vss_tracks:
+            drawing.via2(x, track.y)
+        box("Metal3", x - 0.15, tie.y - 0.2, x + 0.15, top_y + 0.2)
+    drawing.draw_tracks()
 
     # PORTS
-    def label(net, x, y):
-        square("Metal2.pin", x, y, 0.3)
-        for name in ("Metal2.pin", "TEXT"):
-            top.shapes(layer[name]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
-
     for net in gate_nets:
-        label(net, m2[(net, below_y[net])][1], below_y[net])
-    label("p", column_x[("left", "p")], above_y["p"])
-    label("m", column_x[("right", "m")], above_y["m"])
-    label("vss", column_x[("left", "vss")], tie_track)
+        drawing.label_track(net, switch_row.below[net])
+    drawing.label_track("p", switch_row.above["p"], column_x[("left", "p")])
+    drawing.label_track("m", switch_row.above["m"], column_x[("right", "m")])
+    drawing.label_track("vss", tie, column_x[("left", "vss")])
 
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    layout.write(path)
-    frame = top.dbbox()
-    return frame, strip_width
+    drawing.write(path)
+    return drawing.top.dbbox()
 
 
 def main():
@@ -557,7 +456,7 @@ def main():
         write_schematic(bank, rows, os.path.join(ROOT, "cells", f"capbank_{size}.spice"))
         if arguments.schematic_only:
             continue
-        frame, _ = draw(bank, rows, height, os.path.join(ROOT, "build", "gds", f"capbank_{size}.gds"))
+        frame = draw(bank, rows, height, os.path.join(ROOT, "build", "gds", f"capbank_{size}.gds"))
         print(f"capbank_{size}: MIM height {height} um, {frame.width():.1f} x {frame.height():.1f} um, "
               f"{frame.width() * frame.height():.0f} um2")
 
