@@ -26,29 +26,29 @@
 * (fixed_stray, range_fixed_stray, pF), and each trim unit (unitK_stray, per
 * side) and each range unit (rangeK_stray, per half) of bit K grows by its own
 * off stray, so that every step keeps its schematic value.
-.param c1_fixed_stray = 0.2509p
-.param c1_range_fixed_stray = 0.1178p
-.param c1_unit0_stray = 0.0307p
+.param c1_fixed_stray = 0.2538p
+.param c1_range_fixed_stray = 0.1182p
+.param c1_unit0_stray = 0.0310p
 .param c1_unit1_stray = 0.0275p
-.param c1_unit2_stray = 0.0308p
-.param c1_range0_stray = -0.0119p
+.param c1_unit2_stray = 0.0316p
+.param c1_range0_stray = -0.0121p
 .param c1_range1_stray = -0.0053p
 .param c1_range2_stray = -0.0033p
-.param cl_fixed_stray = 0.6096p
-.param cl_range_fixed_stray = 0.2671p
-.param cl_unit0_stray = 0.0795p
-.param cl_unit1_stray = 0.0862p
-.param cl_unit2_stray = 0.0756p
-.param cl_range0_stray = -0.0228p
+.param cl_fixed_stray = 0.6158p
+.param cl_range_fixed_stray = 0.2685p
+.param cl_unit0_stray = 0.0798p
+.param cl_unit1_stray = 0.0863p
+.param cl_unit2_stray = 0.0778p
+.param cl_range0_stray = -0.0232p
 .param cl_range1_stray = -0.0120p
 .param cl_range2_stray = -0.0089p
-.param c3_fixed_stray = 0.6940p
-.param c3_range_fixed_stray = 0.3064p
-.param c3_unit0_stray = 0.0940p
+.param c3_fixed_stray = 0.7012p
+.param c3_range_fixed_stray = 0.3083p
+.param c3_unit0_stray = 0.0942p
 .param c3_unit1_stray = 0.1030p
-.param c3_unit2_stray = 0.0891p
-.param c3_range0_stray = -0.0261p
-.param c3_range1_stray = -0.0138p
+.param c3_unit2_stray = 0.0917p
+.param c3_range0_stray = -0.0265p
+.param c3_range1_stray = -0.0139p
 .param c3_range2_stray = -0.0103p
 
 * MIM HEIGHT

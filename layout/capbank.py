@@ -60,6 +60,7 @@ class Bank:
         crangehalf = (2 * chalf + cpar + ccm / 2 + crs - 0.0066 * cnode) / 2
         # capacitances that each drawn part must show, as today's squares do
         self.fixed_half = square_capacitance(chalf) - get("fixed_stray") / 2
+        self.unit_fraction = get("unit")
         self.unit = [square_capacitance(get("unit") * cnode) + get(f"unit{bit}_stray") for bit in range(3)]
         self.ccm = square_capacitance(ccm)
         self.range_half = square_capacitance(crangehalf) - get("range_fixed_stray") / 2
@@ -127,7 +128,8 @@ def plan_rows(bank, height):
         for bit, share in units:
             count[side, bit] = count.get((side, bit), 0) + 1
             name = f"C{side}{bit}{'abcd'[count[side, bit] - 1]}"
-            reason = "trim unit, 0.164 cnode with its off stray" if share == 1 else "half of the bit-0 unit, split for the centroid"
+            reason = (f"trim unit, {bank.unit_fraction:g} cnode with its off stray" if share == 1
+                      else "half of the bit-0 unit, split for the centroid")
             content.append(Piece(name, side, f"b{side}{bit}", mim_area(bank.unit[bit] * share, height), reason))
         if common:
             half = mim_area(bank.ccm / 2, height)
@@ -391,6 +393,20 @@ def draw(bank, rows, height, path):
             box("Metal4", min(xc, x0) - 0.2, y - 0.15, max(xc, x1) + 0.2, y + 0.15)
             drawing.via3(xc, y)
             column_stops.setdefault((field, net), []).append(y)
+
+    # EDGE STRIPS
+    # Metal5 on vss above the top row and below the bottom one, so the outer
+    # plates see a neighbour at the array's spacing like the inner ones.
+    low = min(row["y"] for row in rows) - 1.2
+    high = max(row["y"] for row in rows) + height + 1.2
+    for y0, y1 in ((low - 1.0, low), (high, high + 1.0)):
+        x0, x1 = column_x[("left", "vss")], column_x[("right", "vss")]
+        box("Metal5", x0 - 0.3, y0, x1 + 0.3, y1)
+        for field, xc in (("left", x0), ("right", x1)):
+            drawing.via4(xc, (y0 + y1) / 2)
+            drawing.via3(xc, (y0 + y1) / 2)
+            square("Metal4", xc, (y0 + y1) / 2, 0.4)   # M4.d, a lone pad needs 0.144 um2
+            column_stops.setdefault((field, "vss"), []).append((y0 + y1) / 2)
     top_y = max(y for y, _, _ in tracks.values())
 
     # SWITCH ROW

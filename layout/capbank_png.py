@@ -9,13 +9,13 @@ SIZES = ("c1", "cl", "c3")
 PNG = os.path.join(ROOT, "doc", "capbank_layout.png")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 SIZE = 1400          # pixels along the longer side
-SPACE = 20.0         # um between the banks
+SPACE = 10.0         # um between the banks
 
-# The three banks are placed side by side in one picture, bottoms aligned.
+# The three banks are stacked in one picture, C1 at the bottom, centred on x = 0.
 combined = db.Layout()
 combined.dbu = 0.001
 top = combined.create_cell("capbank_sizes")
-x = 0.0
+y = 0.0
 for size in SIZES:
     path = os.path.join(ROOT, "build", "gds", f"capbank_{size}.gds")
     if not os.path.exists(path):
@@ -26,8 +26,8 @@ for size in SIZES:
     frame = cell.dbbox()
     target = combined.create_cell(cell.name)
     target.copy_tree(cell)
-    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(x - frame.left, -frame.bottom))))
-    x += frame.width() + SPACE
+    top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(db.DVector(-frame.center().x, y - frame.bottom))))
+    y += frame.height() + SPACE
 merged = os.path.join(ROOT, "build", "gds", "capbank_sizes.gds")
 combined.write(merged)
 
