@@ -93,6 +93,12 @@ TAP_X = 1.7          # from a segment's MIM to its tap
 ROW_GAP = 1.8
 LEVEL = 0.8          # Metal4 track pitch under a row
 MIN_PIECE = 2.0
+FIELD = 15.0         # tap, columns and margin beyond the MIM on each side
+QUIET = ("p", "m", "vss")
+# Columns from the array outwards; the last vss is the one that tracks reach,
+# the others shield one switched net from the next.
+LEFT_COLUMNS = ["bp0", "p", "bp1", "vss", "bp2", "vss", "rfp", "vss", "rp0", "vss", "rp1", "vss", "rp2", "vss"]
+RIGHT_COLUMNS = ["bm0", "m", "bm1", "vss", "bm2", "vss", "rfm", "vss", "rm0", "vss", "rm1", "vss", "rm2", "vss"]
 
 
 def snap(x, grid=0.01):
@@ -216,19 +222,10 @@ def choose_height(bank, strip_width):
         except SystemExit:
             continue
         width = max(max(row_extent(row) for row in rows), strip_width - 2 * FIELD)
-        area = (width + 2 * FIELD) * (len(ROWS) * (height + ROW_GAP) + STRIP)
+        area = (width + 2 * FIELD) * len(ROWS) * (height + ROW_GAP)
         if best is None or area < best[0]:
             best = (area, height)
     return best[1]
-
-
-QUIET = ("p", "m", "vss")
-# Columns from the array outwards; the last vss is the one that tracks reach,
-# the others shield one switched net from the next.
-LEFT_COLUMNS = ["bp0", "p", "bp1", "vss", "bp2", "vss", "rfp", "vss", "rp0", "vss", "rp1", "vss", "rp2", "vss"]
-RIGHT_COLUMNS = ["bm0", "m", "bm1", "vss", "bm2", "vss", "rfm", "vss", "rm0", "vss", "rm1", "vss", "rm2", "vss"]
-FIELD = 15.0         # tap, columns and margin beyond the MIM on each side
-STRIP = 0.0          # the switch row lies under the array
 
 
 # SWITCHES
@@ -269,7 +266,7 @@ def mos_line(name, nets, gate, finger, fingers, length, reason):
             f"as={junction:.4g}p ad={junction:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u ; {reason}")
 
 
-def write_schematic(bank, rows, path):
+def write_schematic(bank, rows, height, path):
     lines = [f"* Alrif capacitor bank {bank.size.upper()}, typed out by layout/capbank.py from cells/capbank_sizes.spice",
              f".subckt capbank_{bank.size} {PORTS}", ""]
     groups = {"FIXED HALVES": [], "COMMON-MODE CAPACITANCE": [], "TRIM UNITS": [], "RANGE PARTS": []}
@@ -277,7 +274,7 @@ def write_schematic(bank, rows, path):
         pieces = list(row["content"]) + (list(row["ends"]) if row["ends"] else [])
         for piece in pieces:
             key = {"Cf": "FIXED HALVES", "Cc": "COMMON-MODE CAPACITANCE", "Cr": "RANGE PARTS"}.get(piece.name[:2], "TRIM UNITS")
-            groups[key].append(f"X{piece.name} {piece.top} {piece.bottom} cap_cmim w={piece.width:g}u l={rows[0]['height']:g}u ; {piece.reason}")
+            groups[key].append(f"X{piece.name} {piece.top} {piece.bottom} cap_cmim w={piece.width:g}u l={height:g}u ; {piece.reason}")
     for title, body in groups.items():
         lines += [f"* {title}"] + sorted(body) + [""]
     lines.append("* SWITCHES AND CLAMPS")
@@ -468,8 +465,7 @@ def main():
         strip_width = 2 * (sum(widths) + 1.0 * (len(widths) - 1)) + 2.0
         height = table.get(f"{size}_height", 0) * 1e6 or choose_height(bank, strip_width)
         rows, _ = plan_rows(bank, height)
-        rows[0]["height"] = height
-        write_schematic(bank, rows, os.path.join(ROOT, "cells", f"capbank_{size}.spice"))
+        write_schematic(bank, rows, height, os.path.join(ROOT, "cells", f"capbank_{size}.spice"))
         if arguments.schematic_only:
             continue
         frame = draw(bank, rows, height, os.path.join(ROOT, "build", "gds", f"capbank_{size}.gds"))
