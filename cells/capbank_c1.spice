@@ -2,16 +2,16 @@
 .subckt capbank_c1 p m t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss
 
 * FIXED HALVES
-XCf1a p m cap_cmim w=13.01u l=10u ; share of the fixed half, less the extracted strays
-XCf1b p m cap_cmim w=13.01u l=10u ; share of the fixed half, less the extracted strays
-XCf1c p m cap_cmim w=9.57u l=10u ; share of the fixed half, less the extracted strays
-XCf1d p m cap_cmim w=9.57u l=10u ; share of the fixed half, less the extracted strays
-XCf2a m p cap_cmim w=7.62u l=10u ; share of the fixed half, less the extracted strays
-XCf2b m p cap_cmim w=7.62u l=10u ; share of the fixed half, less the extracted strays
-XCf2c m p cap_cmim w=7.3u l=10u ; share of the fixed half, less the extracted strays
-XCf2d m p cap_cmim w=7.3u l=10u ; share of the fixed half, less the extracted strays
-XCf2e m p cap_cmim w=7.62u l=10u ; share of the fixed half, less the extracted strays
-XCf2f m p cap_cmim w=7.62u l=10u ; share of the fixed half, less the extracted strays
+XCf1a p m cap_cmim w=13.11u l=10u ; share of the fixed half, less the extracted strays
+XCf1b p m cap_cmim w=13.11u l=10u ; share of the fixed half, less the extracted strays
+XCf1c p m cap_cmim w=9.47u l=10u ; share of the fixed half, less the extracted strays
+XCf1d p m cap_cmim w=9.47u l=10u ; share of the fixed half, less the extracted strays
+XCf2a m p cap_cmim w=7.66u l=10u ; share of the fixed half, less the extracted strays
+XCf2b m p cap_cmim w=7.66u l=10u ; share of the fixed half, less the extracted strays
+XCf2c m p cap_cmim w=7.21u l=10u ; share of the fixed half, less the extracted strays
+XCf2d m p cap_cmim w=7.21u l=10u ; share of the fixed half, less the extracted strays
+XCf2e m p cap_cmim w=7.66u l=10u ; share of the fixed half, less the extracted strays
+XCf2f m p cap_cmim w=7.66u l=10u ; share of the fixed half, less the extracted strays
 
 * COMMON-MODE CAPACITANCE
 XCcma m vss cap_cmim w=9.97u l=10u ; half of ccm
@@ -20,40 +20,40 @@ XCcpa p vss cap_cmim w=9.97u l=10u ; half of ccm
 XCcpb p vss cap_cmim w=9.97u l=10u ; half of ccm
 
 * TRIM UNITS
-XCm0a m bm0 cap_cmim w=14.43u l=10u ; half of the bit-0 unit, split for the centroid
-XCm0b m bm0 cap_cmim w=14.43u l=10u ; half of the bit-0 unit, split for the centroid
-XCm1a m bm1 cap_cmim w=28.69u l=10u ; trim unit, 0.164 cnode with its off stray
-XCm1b m bm1 cap_cmim w=28.69u l=10u ; trim unit, 0.164 cnode with its off stray
-XCm2a m bm2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCm2b m bm2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCm2c m bm2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCm2d m bm2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp0a p bp0 cap_cmim w=14.43u l=10u ; half of the bit-0 unit, split for the centroid
-XCp0b p bp0 cap_cmim w=14.43u l=10u ; half of the bit-0 unit, split for the centroid
-XCp1a p bp1 cap_cmim w=28.69u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp1b p bp1 cap_cmim w=28.69u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp2a p bp2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp2b p bp2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp2c p bp2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
-XCp2d p bp2 cap_cmim w=28.96u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm0a m bm0 cap_cmim w=14.52u l=10u ; half of the bit-0 unit, split for the centroid
+XCm0b m bm0 cap_cmim w=14.52u l=10u ; half of the bit-0 unit, split for the centroid
+XCm1a m bm1 cap_cmim w=28.87u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm1b m bm1 cap_cmim w=28.87u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm2a m bm2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm2b m bm2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm2c m bm2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCm2d m bm2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp0a p bp0 cap_cmim w=14.52u l=10u ; half of the bit-0 unit, split for the centroid
+XCp0b p bp0 cap_cmim w=14.52u l=10u ; half of the bit-0 unit, split for the centroid
+XCp1a p bp1 cap_cmim w=28.87u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp1b p bp1 cap_cmim w=28.87u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp2a p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp2b p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp2c p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
+XCp2d p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
 
 * RANGE PARTS
-XCr0a rp0 rm0 cap_cmim w=5.75u l=10u ; 1 range units of 0.04 cnode with the step's strays
-XCr0b rm0 rp0 cap_cmim w=5.75u l=10u ; antiparallel to Cr0a
+XCr0a rp0 rm0 cap_cmim w=5.76u l=10u ; 1 range units of 0.04 cnode with the step's strays
+XCr0b rm0 rp0 cap_cmim w=5.76u l=10u ; antiparallel to Cr0a
 XCr1a rp1 rm1 cap_cmim w=12.46u l=10u ; 2 range units of 0.04 cnode with the step's strays
 XCr1b rm1 rp1 cap_cmim w=12.46u l=10u ; antiparallel to Cr1a
 XCr2a rp2 rm2 cap_cmim w=25.51u l=10u ; 4 range units of 0.04 cnode with the step's strays
 XCr2b rm2 rp2 cap_cmim w=25.51u l=10u ; antiparallel to Cr2a
-XCrf1a rfp rfm cap_cmim w=9.2u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1b rfp rfm cap_cmim w=14.58u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1c rfp rfm cap_cmim w=8.81u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1d rfp rfm cap_cmim w=9.2u l=10u ; share of the range fixed half, with the node parasitics
-XCrf1e rfp rfm cap_cmim w=15.22u l=10u ; share of the range fixed half, with the node parasitics
-XCrf2a rfm rfp cap_cmim w=9.2u l=10u ; antiparallel to Crf1
-XCrf2b rfm rfp cap_cmim w=14.58u l=10u ; antiparallel to Crf1
-XCrf2c rfm rfp cap_cmim w=8.81u l=10u ; antiparallel to Crf1
-XCrf2d rfm rfp cap_cmim w=9.2u l=10u ; antiparallel to Crf1
-XCrf2e rfm rfp cap_cmim w=15.22u l=10u ; antiparallel to Crf1
+XCrf1a rfp rfm cap_cmim w=9.26u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1b rfp rfm cap_cmim w=14.43u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1c rfp rfm cap_cmim w=8.72u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1d rfp rfm cap_cmim w=9.26u l=10u ; share of the range fixed half, with the node parasitics
+XCrf1e rfp rfm cap_cmim w=15.32u l=10u ; share of the range fixed half, with the node parasitics
+XCrf2a rfm rfp cap_cmim w=9.26u l=10u ; antiparallel to Crf1
+XCrf2b rfm rfp cap_cmim w=14.43u l=10u ; antiparallel to Crf1
+XCrf2c rfm rfp cap_cmim w=8.72u l=10u ; antiparallel to Crf1
+XCrf2d rfm rfp cap_cmim w=9.26u l=10u ; antiparallel to Crf1
+XCrf2e rfm rfp cap_cmim w=15.32u l=10u ; antiparallel to Crf1
 
 * SWITCHES AND CLAMPS
 XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns

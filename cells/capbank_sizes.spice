@@ -26,29 +26,29 @@
 * (fixed_stray, range_fixed_stray, pF), and each trim unit (unitK_stray, per
 * side) and each range unit (rangeK_stray, per half) of bit K grows by its own
 * off stray, so that every step keeps its schematic value.
-.param c1_fixed_stray = 0.2538p
-.param c1_range_fixed_stray = 0.1182p
-.param c1_unit0_stray = 0.0310p
-.param c1_unit1_stray = 0.0275p
-.param c1_unit2_stray = 0.0316p
-.param c1_range0_stray = -0.0121p
+.param c1_fixed_stray = 0.2541p
+.param c1_range_fixed_stray = 0.1186p
+.param c1_unit0_stray = 0.0336p
+.param c1_unit1_stray = 0.0302p
+.param c1_unit2_stray = 0.0301p
+.param c1_range0_stray = -0.0120p
 .param c1_range1_stray = -0.0053p
 .param c1_range2_stray = -0.0033p
-.param cl_fixed_stray = 0.6158p
-.param cl_range_fixed_stray = 0.2685p
-.param cl_unit0_stray = 0.0798p
-.param cl_unit1_stray = 0.0863p
-.param cl_unit2_stray = 0.0778p
+.param cl_fixed_stray = 0.6151p
+.param cl_range_fixed_stray = 0.2678p
+.param cl_unit0_stray = 0.0846p
+.param cl_unit1_stray = 0.0915p
+.param cl_unit2_stray = 0.0734p
 .param cl_range0_stray = -0.0232p
-.param cl_range1_stray = -0.0120p
+.param cl_range1_stray = -0.0121p
 .param cl_range2_stray = -0.0089p
-.param c3_fixed_stray = 0.7012p
+.param c3_fixed_stray = 0.7008p
 .param c3_range_fixed_stray = 0.3083p
-.param c3_unit0_stray = 0.0942p
-.param c3_unit1_stray = 0.1030p
-.param c3_unit2_stray = 0.0917p
-.param c3_range0_stray = -0.0265p
-.param c3_range1_stray = -0.0139p
+.param c3_unit0_stray = 0.1001p
+.param c3_unit1_stray = 0.1089p
+.param c3_unit2_stray = 0.0866p
+.param c3_range0_stray = -0.0264p
+.param c3_range1_stray = -0.0138p
 .param c3_range2_stray = -0.0103p
 
 * MIM HEIGHT
