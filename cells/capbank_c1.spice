@@ -38,11 +38,11 @@ XCp2c p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
 XCp2d p bp2 cap_cmim w=28.86u l=10u ; trim unit, 0.164 cnode with its off stray
 
 * RANGE PARTS
-XCr0a rp0 rm0 cap_cmim w=5.76u l=10u ; 1 range units of 0.04 cnode with the step's strays
+XCr0a rp0 rm0 cap_cmim w=5.76u l=10u ; 1 range units of 0.04 cnode, with the step's strays
 XCr0b rm0 rp0 cap_cmim w=5.76u l=10u ; antiparallel to Cr0a
-XCr1a rp1 rm1 cap_cmim w=12.46u l=10u ; 2 range units of 0.04 cnode with the step's strays
+XCr1a rp1 rm1 cap_cmim w=12.46u l=10u ; 2 range units of 0.04 cnode, with the step's strays
 XCr1b rm1 rp1 cap_cmim w=12.46u l=10u ; antiparallel to Cr1a
-XCr2a rp2 rm2 cap_cmim w=25.51u l=10u ; 4 range units of 0.04 cnode with the step's strays
+XCr2a rp2 rm2 cap_cmim w=25.51u l=10u ; 4 range units of 0.04 cnode, with the step's strays
 XCr2b rm2 rp2 cap_cmim w=25.51u l=10u ; antiparallel to Cr2a
 XCrf1a rfp rfm cap_cmim w=9.26u l=10u ; share of the range fixed half, with the node parasitics
 XCrf1b rfp rfm cap_cmim w=14.43u l=10u ; share of the range fixed half, with the node parasitics
@@ -56,9 +56,9 @@ XCrf2d rfm rfp cap_cmim w=9.26u l=10u ; antiparallel to Crf1
 XCrf2e rfm rfp cap_cmim w=15.32u l=10u ; antiparallel to Crf1
 
 * SWITCHES AND CLAMPS
-XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns
-XSp1 bp1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; 2 trim switches of 3 um, Ron C below 1 ns
-XSp2 bp2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; 4 trim switches of 3 um, Ron C below 1 ns
+XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; a 3 um finger for each unit, Ron C below 1 ns
+XSp1 bp1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; a 3 um finger for each unit, Ron C below 1 ns
+XSp2 bp2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; a 3 um finger for each unit, Ron C below 1 ns
 XKpf vss rb rfp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKp0 vss r0b rp0 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKp1 vss r1b rp1 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
@@ -67,9 +67,9 @@ XRp0 rp0 r0 p vss sg13_hv_nmos w=2.69u l=0.45u ng=1 as=0.5111p ad=0.5111p ps=3.0
 XRp1 p r1 rp1 vss sg13_hv_nmos w=5.38u l=0.45u ng=2 as=0.7667p ad=0.7667p ps=4.605u pd=4.605u ; scaled with its units, as the range fixed switch
 XRp2 p r2 rp2 vss sg13_hv_nmos w=10.76u l=0.45u ng=4 as=1.278p ad=1.278p ps=7.675u pd=7.675u ; scaled with its units, as the range fixed switch
 XRfp rfp r p vss sg13_hv_nmos w=24.72u l=0.45u ng=3 as=3.131p ad=3.131p ps=17.24u pd=17.24u ; Ron C 1.4 ns at ss_hot_lowres, scaled with cnode
-XSm0 vss t0 bm0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns
-XSm1 bm1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; 2 trim switches of 3 um, Ron C below 1 ns
-XSm2 bm2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; 4 trim switches of 3 um, Ron C below 1 ns
+XSm0 vss t0 bm0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; a 3 um finger for each unit, Ron C below 1 ns
+XSm1 bm1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; a 3 um finger for each unit, Ron C below 1 ns
+XSm2 bm2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; a 3 um finger for each unit, Ron C below 1 ns
 XKmf vss rb rfm vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKm0 vss r0b rm0 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKm1 vss r1b rm1 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point

@@ -40,11 +40,11 @@ XCp2c p bp2 cap_cmim w=88.16u l=10.5u ; trim unit, 0.164 cnode with its off stra
 XCp2d p bp2 cap_cmim w=88.16u l=10.5u ; trim unit, 0.164 cnode with its off stray
 
 * RANGE PARTS
-XCr0a rp0 rm0 cap_cmim w=18.54u l=10.5u ; 1 range units of 0.04 cnode with the step's strays
+XCr0a rp0 rm0 cap_cmim w=18.54u l=10.5u ; 1 range units of 0.04 cnode, with the step's strays
 XCr0b rm0 rp0 cap_cmim w=18.54u l=10.5u ; antiparallel to Cr0a
-XCr1a rp1 rm1 cap_cmim w=38.72u l=10.5u ; 2 range units of 0.04 cnode with the step's strays
+XCr1a rp1 rm1 cap_cmim w=38.72u l=10.5u ; 2 range units of 0.04 cnode, with the step's strays
 XCr1b rm1 rp1 cap_cmim w=38.72u l=10.5u ; antiparallel to Cr1a
-XCr2a rp2 rm2 cap_cmim w=78.37u l=10.5u ; 4 range units of 0.04 cnode with the step's strays
+XCr2a rp2 rm2 cap_cmim w=78.37u l=10.5u ; 4 range units of 0.04 cnode, with the step's strays
 XCr2b rm2 rp2 cap_cmim w=78.37u l=10.5u ; antiparallel to Cr2a
 XCrf1a rfp rfm cap_cmim w=26.55u l=10.5u ; share of the range fixed half, with the node parasitics
 XCrf1b rfp rfm cap_cmim w=48.86u l=10.5u ; share of the range fixed half, with the node parasitics
@@ -58,9 +58,9 @@ XCrf2d rfm rfp cap_cmim w=26.55u l=10.5u ; antiparallel to Crf1
 XCrf2e rfm rfp cap_cmim w=50.83u l=10.5u ; antiparallel to Crf1
 
 * SWITCHES AND CLAMPS
-XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns
-XSp1 bp1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; 2 trim switches of 3 um, Ron C below 1 ns
-XSp2 bp2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; 4 trim switches of 3 um, Ron C below 1 ns
+XSp0 vss t0 bp0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; a 3 um finger for each unit, Ron C below 1 ns
+XSp1 bp1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; a 3 um finger for each unit, Ron C below 1 ns
+XSp2 bp2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; a 3 um finger for each unit, Ron C below 1 ns
 XKpf vss rb rfp vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKp0 vss r0b rp0 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKp1 vss r1b rp1 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
@@ -69,9 +69,9 @@ XRp0 rp0 r0 p vss sg13_hv_nmos w=8.7u l=0.45u ng=1 as=1.653p ad=1.653p ps=9.08u 
 XRp1 p r1 rp1 vss sg13_hv_nmos w=17.4u l=0.45u ng=2 as=2.479p ad=2.479p ps=13.62u pd=13.62u ; scaled with its units, as the range fixed switch
 XRp2 p r2 rp2 vss sg13_hv_nmos w=34.8u l=0.45u ng=4 as=4.132p ad=4.132p ps=22.7u pd=22.7u ; scaled with its units, as the range fixed switch
 XRfp rfp r p vss sg13_hv_nmos w=80u l=0.45u ng=8 as=8.55p ad=8.55p ps=46.71u pd=46.71u ; Ron C 1.4 ns at ss_hot_lowres, scaled with cnode
-XSm0 vss t0 bm0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; 1 trim switches of 3 um, Ron C below 1 ns
-XSm1 bm1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; 2 trim switches of 3 um, Ron C below 1 ns
-XSm2 bm2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; 4 trim switches of 3 um, Ron C below 1 ns
+XSm0 vss t0 bm0 vss sg13_hv_nmos w=3u l=0.45u ng=1 as=0.57p ad=0.57p ps=3.38u pd=3.38u ; a 3 um finger for each unit, Ron C below 1 ns
+XSm1 bm1 t1 vss vss sg13_hv_nmos w=6u l=0.45u ng=2 as=0.855p ad=0.855p ps=5.07u pd=5.07u ; a 3 um finger for each unit, Ron C below 1 ns
+XSm2 bm2 t2 vss vss sg13_hv_nmos w=12u l=0.45u ng=4 as=1.425p ad=1.425p ps=8.45u pd=8.45u ; a 3 um finger for each unit, Ron C below 1 ns
 XKmf vss rb rfm vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKm0 vss r0b rm0 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point
 XKm1 vss r1b rm1 vss sg13_hv_nmos w=4u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.38u pd=4.38u ; plate clamp, strong enough for the operating point

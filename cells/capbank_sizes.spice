@@ -4,7 +4,7 @@
 * the LVS reference and the layout together. Values are in farads and metres.
 
 * NODES
-.param c1_cnode = 2.459p    ; C1 and C5 share this cell, C5's 0.07 pF of node parasitics differ by 0.4%
+.param c1_cnode = 2.459p    ; serves C5 too, whose 0.07 pF of node parasitics the trim absorbs
 .param c1_cpar = 0.08p
 .param cl_cnode = 6.438p    ; CL2 and CL4
 .param cl_cpar = 0.05p

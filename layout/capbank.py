@@ -63,6 +63,7 @@ class Bank:
         self.unit_fraction = get("unit")
         self.unit = [square_capacitance(get("unit") * cnode) + get(f"unit{bit}_stray") for bit in range(3)]
         self.ccm = square_capacitance(ccm)
+        self.range_fraction = table["range_unit"]
         self.range_half = square_capacitance(crangehalf) - get("range_fixed_stray") / 2
         self.range_unit = [square_capacitance(table["range_unit"] * cnode) + get(f"range{bit}_stray") for bit in range(3)]
 
@@ -116,7 +117,7 @@ class Piece:
 
 def range_bit_pair(bank, bit, height):
     width = mim_area(bank.range_unit[bit] * 2 ** bit, height)
-    return (Piece(f"Cr{bit}a", f"rp{bit}", f"rm{bit}", width, f"{2 ** bit} range units of 0.04 cnode with the step's strays"),
+    return (Piece(f"Cr{bit}a", f"rp{bit}", f"rm{bit}", width, f"{2 ** bit} range units of {bank.range_fraction:g} cnode, with the step's strays"),
             Piece(f"Cr{bit}b", f"rm{bit}", f"rp{bit}", width, f"antiparallel to Cr{bit}a"))
 
 
@@ -236,7 +237,7 @@ def switches(bank, side):
     for bit in range(3):
         fingers = 2 ** bit
         nets = [f"b{s}{bit}", "vss"] if fingers == 1 else ["vss"] + [f"b{s}{bit}", "vss"] * (fingers // 2)
-        found.append((f"XS{s}{bit}", nets, f"t{bit}", bank.trim_w, fingers, f"{fingers} trim switches of 3 um, Ron C below 1 ns"))
+        found.append((f"XS{s}{bit}", nets, f"t{bit}", bank.trim_w, fingers, "a 3 um finger for each unit, Ron C below 1 ns"))
     for name in ("f", "0", "1", "2"):
         plate = f"r{s}{name}" if name != "f" else f"rf{s}"
         gate = "rb" if name == "f" else f"r{name}b"
