@@ -32,9 +32,12 @@ signoff: extracted
 # gate finger; the filter simulates the netlist with parallel fingers merged,
 # which signoff's lvs and pex hold to the layout.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN ?= gmcell
-SCRIPTS ?= gmcell
+DRAWN ?= gmcell capbank_c1 capbank_cl capbank_c3
+SCRIPTS ?= gmcell capbank
 
+# layout/capbank.py also types out the banks' schematic cells from their table
+# of sizes, so a change of the table moves the LVS reference and the layout
+# together.
 .PHONY: layout layout-png extracted $(DRAWN:%=extracted-%)
 layout:
 	for script in $(SCRIPTS); do $(PYTHON_EXE) layout/$$script.py || exit 1; done
@@ -52,7 +55,8 @@ $(DRAWN:%=extracted-%): extracted-%:
 		$(if $(filter gmcell,$*),--probe build/extracted/gmcell_probe.spice)
 
 layout-png: layout
-	for cell in $(DRAWN); do $(PYTHON_EXE) layout/layout_png.py $$cell || exit 1; done
+	$(PYTHON_EXE) layout/layout_png.py gmcell gmcell
+	$(PYTHON_EXE) layout/layout_png.py capbank capbank_c1 capbank_cl capbank_c3
 
 # OWN RULE CHECKS
 rules:
@@ -134,29 +138,3 @@ plots:
 thd-model:
 	$(PYTHON) doc/thd_model.py $(PLOTS_RUNS) --run "$(PLOTS_LABEL)"
 
-# DRAWN CAPACITOR BANKS
-# layout/capbank.py types out the schematic cells and draws the three sizes
-# from cells/capbank_sizes.spice, so a change of the table moves both.
-CAPBANK_SIZES ?= c1 cl c3
-
-.PHONY: layout-capbank extracted-capbank rules-capbank capbank-png
-layout-capbank:
-	$(PYTHON_EXE) layout/capbank.py $(CAPBANK_SIZES)
-
-extracted-capbank: layout-capbank
-	@mkdir -p build/extracted
-	for size in $(CAPBANK_SIZES); do \
-	  sed '/^extracted = /d' signoff/capbank_$$size.toml > build/capbank_$${size}_extract.toml || exit 1; \
-	  $(SIGNOFF) extract build/capbank_$${size}_extract.toml capbank_$$size || exit 1; \
-	  $(PYTHON) layout/merge_fingers.py build/extracted/capbank_$$size.spice build/extracted/capbank_$${size}_merged.spice || exit 1; \
-	done
-
-rules-capbank:
-	@status=0; for size in $(CAPBANK_SIZES); do \
-	  counts=$$($(PYTHON) layout/rules.py build/gds/capbank_$$size.gds) || exit 1; \
-	  echo "capbank_$$size"; echo "$$counts"; \
-	  echo "$$counts" | awk '$$2 != "=" || $$3 != 0 { bad = 1 } END { exit (NR == 0 || bad) }' || status=1; \
-	done; exit $$status
-
-capbank-png: layout-capbank
-	$(PYTHON_EXE) layout/capbank_png.py

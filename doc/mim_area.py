@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["ota", "cmfb", "gmcell", "capbank", "andgate", "levelup", "leveldown", "bias", "buffer", "gyrator", "alrif"]
+CELLS = ["ota", "cmfb", "gmcell", "capbank_c1", "capbank_cl", "capbank_c3", "andgate", "levelup", "leveldown", "bias", "buffer", "gyrator", "alrif"]
 LIBRARIES = [
     ("cornerMOShv.lib", "mos_tt"),
     ("cornerMOSlv.lib", "mos_tt"),
@@ -40,7 +40,7 @@ def part_of(instance):
         return "range"
     if name.startswith("xcf"):
         return "fixed"
-    if name in ("xccp", "xccm"):
+    if re.match(r"^xcc[pm]", name):
         return "common mode"
     if re.match(r"^xc[pm]\d", name):
         return "trim"

@@ -41,6 +41,7 @@ def test_parts_by_name():
     assert mim_area.part_of("XCr2h") == "range"
     assert mim_area.part_of("XCf2") == "fixed"
     assert mim_area.part_of("XCcm") == "common mode"
+    assert mim_area.part_of("XCcpa") == "common mode"
     assert mim_area.part_of("XCp1b") == "trim"
     with pytest.raises(ValueError):
         mim_area.part_of("XCq1")
