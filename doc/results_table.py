@@ -31,24 +31,46 @@ def instantiated(deck):
     return names
 
 
+# Blocks that a deck reaches through the levels above the leaves.
+LEVELS = {"alrif": {"gmcell", "capbank_c1", "capbank_cl", "capbank_c3", "bias", "gyrator"},
+          "gyrator": {"gmcell", "capbank_cl"}}
+
+
 def drawn_benches(config):
-    """Benches that simulate a drawn cell: decks that instantiate it, or the block above it, and commands that list it."""
+    """The drawn cells that each bench simulates: those its deck instantiates, directly or through the levels
+    above the leaves, and those a command lists."""
     data = tomllib.loads(config.read_text())
     drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
     # The probe copy of an extracted netlist (CELL_probe) is the drawn cell with a loop split open.
-    probes = {f"{name}_probe" for name in drawn}
-    benches = set()
+    probes = {f"{name}_probe": name for name in drawn}
+    benches = {}
     for bench in data.get("bench", []):
         if "deck" in bench:
-            if instantiated(ROOT / bench["deck"]) & (drawn | probes | {"alrif"}):
-                benches.add(bench["name"])
-        elif drawn & set(bench.get("cell", [])):
-            benches.add(bench["name"])
+            names = instantiated(ROOT / bench["deck"])
+            for level in ("alrif", "gyrator"):
+                if level in names:
+                    names |= LEVELS[level]
+            cells = (names & drawn) | {probes[name] for name in names & set(probes)}
+        else:
+            cells = drawn & set(bench.get("cell", []))
+        if cells:
+            benches[bench["name"]] = cells
     return benches
 
 
+def drawn_label(cells):
+    """'extracted gmcell, banks and bias' and the like, for the drawn cells that a figure comes from."""
+    parts = []
+    if "gmcell" in cells:
+        parts.append("gmcell")
+    if any(cell.startswith("capbank") for cell in cells):
+        parts.append("banks")
+    parts += sorted(cell for cell in cells if cell != "gmcell" and not cell.startswith("capbank"))
+    return "extracted " + (parts[0] if len(parts) == 1 else ", ".join(parts[:-1]) + " and " + parts[-1])
+
+
 # Benches whose figures are the model's, alone or against the transistors.
-MODEL_BENCHES = {"model": "model and extracted gmcell", "logic_bench": "model and RTL", "logic_flow": "routed layout"}
+MODEL_BENCHES = {"model": "model and", "logic_bench": "model and RTL", "logic_flow": "routed layout"}
 
 # Rows of the datasheet's electrical characteristics, in its order.
 DATASHEET = [
@@ -78,12 +100,14 @@ def plain_corner(where, corners, swept=()):
 
 def netlist(spec, record, drawn):
     # signoff marks a figure schematic while any block stays schematic, so the
-    # drawn cell is named here from what the bench simulates.
+    # drawn cells are named here from what the bench simulates.
     bench = spec["figure"].split(".")[0]
-    if bench in MODEL_BENCHES:
-        return MODEL_BENCHES[bench]
+    label = MODEL_BENCHES.get(bench)
+    if label and not label.endswith(" and"):
+        return label
     if bench in drawn:
-        return "extracted gmcell"
+        extracted = drawn_label(drawn[bench])
+        return f"{label} {extracted}" if label else extracted
     return record["netlist"]
 
 

@@ -34,7 +34,8 @@ def test_worst_by_margin(cases, name):
     assert fc[2:6] == ["1.85 MHz", "ss_hot", "0.01", "met"]
     atten = cells(result.stdout, "atten_10mhz")
     assert atten[2:6] == ["50 dB", "tt", "5", "met"]
-    assert fc[6:] == ["extracted gmcell", "test run"]
+    assert fc[6].startswith("extracted gmcell")
+    assert fc[7] == "test run"
 
 
 def test_missed_row(cases):
@@ -70,7 +71,17 @@ def test_probe_copy_of_the_drawn_cell_counts_as_extracted(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ncmfb_stability,tt,76.5,deg,schematic\n")
     result = table(path, "test run")
-    assert cells(result.stdout, "cmfb_stability")[6] == "extracted gmcell"
+    assert cells(result.stdout, "cmfb_stability")[6].startswith("extracted gmcell")
+
+
+def test_drawn_label_names_each_block_once():
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    results_table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(results_table)
+    assert results_table.drawn_label({"gmcell"}) == "extracted gmcell"
+    assert results_table.drawn_label({"capbank_c3", "gmcell"}) == "extracted gmcell and banks"
+    assert results_table.drawn_label({"bias", "capbank_c1", "capbank_cl", "gmcell"}) == "extracted gmcell, banks and bias"
+    assert results_table.drawn_label({"bias"}) == "extracted bias"
 
 
 def test_schematic_bench_keeps_its_netlist(cases, tmp_path):
