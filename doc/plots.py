@@ -23,6 +23,9 @@ sys.path.insert(0, str(ROOT))
 from meas.corner import corner_hz
 from meas.ngspice import read_wrdata
 
+sys.path.insert(0, str(ROOT / "doc"))
+from results_table import drawn_label  # noqa: E402
+
 GENERATOR = "doc/plots.py"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_hot_lowres"]
 CODES = range(8)
@@ -69,11 +72,12 @@ def netlist_of(folder):
     if not path.is_file():
         raise PlotError(f"{shown(path)}: no such file, so the netlist of the run is unknown")
     text = path.read_text()
-    if re.search(r"^\*\s*gmcell, extracted\b", text, re.MULTILINE):
-        return "transistors, schematic blocks with the extracted gmcell"
-    if re.search(r"^\.subckt\s+gmcell\s", text, re.MULTILINE | re.IGNORECASE):
-        return "transistors, every block schematic"
-    raise PlotError(f"{shown(path)}: no gmcell subcircuit")
+    if not re.search(r"^\.subckt\s+gmcell\s", text, re.MULTILINE | re.IGNORECASE):
+        raise PlotError(f"{shown(path)}: no gmcell subcircuit")
+    drawn = set(re.findall(r"^\*\s*(\w+), extracted\b", text, re.MULTILINE))
+    if drawn:
+        return f"transistors, schematic blocks with the {drawn_label(drawn)}"
+    return "transistors, every block schematic"
 
 
 def describe(folders):

@@ -248,6 +248,13 @@ def test_netlist_extracted(tmp_path):
     assert plots.netlist_of(tmp_path) == "transistors, schematic blocks with the extracted gmcell"
 
 
+def test_netlist_extracted_blocks(tmp_path):
+    text = EXTRACTED + "* bias, extracted by the project\n.subckt bias a b\n.ends\n" \
+        + "* capbank_c3, extracted by the project\n.subckt capbank_c3 p m\n.ends\n"
+    (tmp_path / "cells.spice").write_text(text)
+    assert plots.netlist_of(tmp_path) == "transistors, schematic blocks with the extracted gmcell, banks and bias"
+
+
 def test_netlist_schematic(tmp_path):
     (tmp_path / "cells.spice").write_text(SCHEMATIC)
     assert plots.netlist_of(tmp_path) == "transistors, every block schematic"
