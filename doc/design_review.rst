@@ -9,9 +9,11 @@ specification; rows R3-1 to R3-8 from the review of the drawn cell, the model
 and the logic, and from the bring-up of the drawn cell; rows R4-1 to R4-3 from a
 review of the built model and control logic, in which the reviewer ran its own
 Icarus testbenches and OpenSTA on the routed block; rows R5-1 and R5-2 from a
-review of the landed design, and rows R6-1 to R6-5 from a review of the plan
-for the second corner and the drawn banks, bias and buffer, both by reading and
-hand calculation. No limit of the specification was eased for any of them.
+review of the landed design, rows R6-1 to R6-5 from a review of the plan
+for the second corner and the drawn banks, bias and buffer, and rows R7-1 to
+R7-6 from a review of the plan for the drawn blocks, the range drive and the
+sampler, all by reading and hand calculation, except R7-6, which came from
+running the range change at tt with the internal nodes saved. No limit of the specification was eased for any of them.
 
 .. list-table::
    :header-rows: 1
@@ -266,31 +268,31 @@ hand calculation. No limit of the specification was eased for any of them.
      - Once the banks and the bias are drawn, fault_circuit and
        fault_circuit_model only change the LVS reference, and the faults check
        fails.
-     - The two faults move to patches of the drawing scripts with a build that
-       redraws. This belongs to the drawn banks and bias of the next step; in
-       this step both blocks are still schematic and both faults still move
-       their rows. The range step plants fault_range (bits 0 and 1 of the
-       range gates swapped).
-     - fault_range, caught by ``range_ratio`` in the CI run of 1dd3a5a, at the
-       corners whose chosen code has unequal bits 0 and 1 (codes 1 and 6), where
-       range 1 adds the wrong units; the two circuit faults in the next step.
+     - The two faults patch the tables of sizes that the drawn cells' schematics
+       and drawing scripts read (R7-3), with a build that redraws and extracts.
+       The range step plants fault_range (bits 0 and 1 of the range gates
+       swapped).
+     - fault_circuit caught by ``bank_code7`` and fault_circuit_model by
+       ``gm_range`` on the drawn banks and bias, and fault_range by
+       ``range_ratio`` at the corners whose chosen code has unequal bits 0 and
+       1, CI run of RUNID.
    * - R6-2
      - serious
      - fc_trim_boundary's scale is read only by the schematic bank's fixed part,
        so on drawn banks the row would run the plain ss_hot case.
-     - The scale leaves the bank as kit capacitors across the nodes in the
-       drawn-bank step. In this step the bank is schematic, and the same scale
-       is held at range 1 too.
+     - The scale leaves the bank: the trim search adds (cscale - 1) of each
+       node's fixed share across the node as two antiparallel kit capacitors,
+       doubled at range 1, and the scale is found again on the drawn banks.
      - ``fc_trim_boundary``, ``fc_trim_boundary_code`` and
-       ``fc_trim_boundary_range1`` at ss_hot; the move of the scale in the next
-       step.
+       ``fc_trim_boundary_range1`` at ss_hot, CI run of RUNID.
    * - R6-3
      - serious
      - A ring of full dummy units round each bank would take the five banks to
        about 225 pF of MIM against the area budget.
-     - The dummy ring is narrow strips or metal, in the drawn-bank step. The
-       schematic banks hold 114.6 pF of MIM (doc/mim_area.py).
-     - The drawn banks' area in the next step.
+     - The drawn banks have vss Metal5 strips above and below each array and
+       no dummy units.
+     - The drawn banks' ``area_um2`` in their own configurations, CI run of
+       RUNID (README).
    * - R6-4
      - serious
      - Range 1 at every corner of every bench adds about 48 CPU-minutes and
@@ -308,6 +310,70 @@ hand calculation. No limit of the specification was eased for any of them.
      - Range 1's guards are at 500 kHz, within 1 dB.
      - Rows ``psrr_signal_path_range1`` and ``noise_signal_path_range1``, CI
        run of 1dd3a5a.
+   * - R7-1
+     - serious
+     - The ADC's sampler, reset to one rail, yanks both outputs by about 2 V at
+       every track start; the follower's gate passes 0.16 to 0.3 pC to each
+       side of n5, whose floating bank holds little common-mode capacitance,
+       so n5 dips 0.15 to 0.4 V and the tails of the two cells on n5 reach
+       triode.
+     - A small follower on n5 with a class-AB output stage behind it, or more
+       common-mode capacitance on n5. Not built yet: it belongs to the output
+       buffer step.
+     - Not covered yet. The sampler bench and its rows (error at both resets,
+       n5's common-mode excursion, least tail Vds on n5) come with the new
+       buffer.
+   * - R7-2
+     - serious
+     - One follower at about 250 uA loses about 0.14 V of headroom at
+       ss_hot_lowres, and widening it makes R7-1 worse.
+     - That candidate is dropped. Not built yet: the buffer's rows are
+       rewritten with the new buffer.
+     - Not covered yet. Today's ``buffer_headroom_peak`` and its mismatch row
+       hold the present follower.
+   * - R7-3
+     - serious
+     - A fault patched into a drawing script fails LVS, so every bench stops
+       and neither circuit fault is caught; the capbank bench read device
+       operating points by schematic name, which extraction renames.
+     - The banks' sizes sit in cells/capbank_sizes.spice, from which
+       layout/capbank.py types out the schematic cells and draws the GDS, and
+       the bias resistors' sizes in cells/bias_sizes.spice, which the bias
+       schematic includes and layout/bias.py reads. The faults patch those
+       tables. The capbank bench reads the trim and range lines on probe
+       gates of its own.
+     - fault_circuit (``bank_code7``) and fault_circuit_model (``gm_range``),
+       and every capbank row on the drawn banks, CI run of RUNID.
+   * - R7-4
+     - serious
+     - The whole-filter macro, listed with a layout in the filter's
+       configuration, would hide every leaf's netlist, double the run time
+       and turn the leaf faults into errors.
+     - The macro gets its own configuration, and signoff/alrif.toml goes on
+       simulating the drawn leaves. Not built yet: it belongs to the macro
+       step.
+     - Not covered yet. signoff/alrif.toml lists leaf cells only.
+   * - R7-5
+     - serious
+     - The five banks need about 0.099 mm2 at perfect packing, which the range
+       units cannot reach in a trim unit's pitch.
+     - The area budget is 0.12 mm2 for the five banks. Each bank is one array
+       of eight MIM rows with the range parts at the row ends and the
+       switches under the bottom rows.
+     - ``capbank_c1.area_um2``, ``capbank_cl.area_um2`` and
+       ``capbank_c3.area_um2`` from lvs in their own configurations, 114567
+       um2 for the five banks, CI run of RUNID.
+   * - R7-6
+     - serious
+     - Range falling at tt, code 3: the AND gate's clamp output rose about
+       1.2 ns before its switch output fell, so switch and clamp conducted
+       together; n1's common mode fell from 1.34 to 0.80 V and the output's
+       excursion read 341 to 584 mV over the corners.
+     - The AND gate is break-before-make: each output is a NOR that senses
+       the other side's driven line after its driver, with 2.1 and 2.2 ns of
+       dead time at tt (doc/design_notes.md, Range drive).
+     - ``range_cm_excursion_up`` and ``range_cm_excursion_down``, bounded at
+       0.15 V at every corner, CI run of RUNID.
 
 The review of the built model and logic found sound, by simulation: the control
 sequences (reset, en_req pulses shorter than a clock, trim loads held or given

@@ -162,28 +162,58 @@ to the nearer limit, in the row's unit.
 | noise_range1 | <= 300 | 100.8 uV | tt range=1 | 199 | met (stretch) | extracted gmcell | CI, 1dd3a5a |
 | noise_signal_path_range1 | >= -1 <= 1 | -0.07853 dB | tt range=1 | 0.921 | met | extracted gmcell | CI, 1dd3a5a |
 
-## Drawn cell
+## Drawn cells
 
-The gmcell (one ota with its CMFB) is the block that is laid out. layout/gmcell.py
-places the kit's PCells with klayout.db and wires them with explicit paths and
-vias, and `make extracted` draws the GDS, extracts it with capacitance only and
-merges the parallel fingers of Magic's netlist into one instance each. Every
-bench of the filter simulates that netlist in all twelve positions, and
-signoff's lvs and pex hold it to the layout. The cell measures 38.0 by 157.25 um
-(gmcell.area_um2 = 5975.5).
+The gmcell, the three bank sizes and the bias are laid out, each by a short
+klayout.db script on one module of drawing primitives (layout/primitives.py:
+boxes, vias, kit PCells, tracks and ties). `make extracted` draws every GDS,
+extracts it with capacitance only and merges the parallel fingers of Magic's
+netlist into one instance each. Every bench of the filter simulates those
+netlists in every position (twelve gmcells, five banks, one bias), and
+signoff's lvs and pex hold them to the layout. The level shifters, the range
+AND gates and the buffer are still schematic.
 
-- The input pair is one row of separate islands in the order A B B A, with a
-  dummy at each end. The split tails are interdigitated in two rows with dummies.
-- The degeneration strings stand side by side in one orientation between dummy
-  strips, and the cascodes and loads are mirrored about the cell's axis.
-- The CMFB's pairs and tails are common-centroid, and its PMOS diodes and mirror
-  are interdigitated in one row.
+| Cell | Drawn by | Size (um) | area_um2 |
+|---|---|---|---|
+| gmcell | layout/gmcell.py | 38.0 x 157.25 | 5975.5 |
+| capbank_c1 (C1 and C5) | layout/capbank.py | 140.5 x 97.0 | 13628 |
+| capbank_cl (CL2 and CL4) | layout/capbank.py | 281.8 x 97.0 | 27333 |
+| capbank_c3 | layout/capbank.py | 323.2 x 101.0 | 32645 |
+| bias | layout/bias.py | BIASSIZE | BIASAREA |
+
+The five banks take 114567 um2 together, against 0.12 mm2 in the plan.
+
+- gmcell: the input pair is one row of separate islands in the order A B B A,
+  with a dummy at each end, and the split tails are interdigitated in two rows
+  with dummies. The degeneration strings stand side by side between dummy
+  strips, and the cascodes and loads are mirrored about the cell's axis. The
+  CMFB's pairs and tails are common-centroid.
+- Banks: each size is one array of eight MIM rows, p and m rows alternating.
+  The units of each bit are split symmetrically about the array's axis and
+  spread over the rows, the fixed halves are antiparallel pieces in every row,
+  and the floating range parts sit at the row ends with their plates
+  alternating sides. Every top plate is on the node and every bottom plate on
+  a switch. The switches sit under the bottom rows, vss tracks shield the
+  switched nets from each other, and vss Metal5 strips run above and below
+  the array.
+- Bias: BIASTEXT
 - Every dummy has its gate and both diffusions on one net, so LVS drops it.
+
+The sizes that a planted fault changes sit in tables of .param lines:
+cells/capbank_sizes.spice, from which layout/capbank.py types out the banks'
+schematic cells and draws them, and cells/bias_sizes.spice, which the bias
+schematic includes and layout/bias.py reads.
 
 ![gmcell layout](doc/gmcell_layout.png)
 
-signoff/gmcell.toml signs the cell off on its own (drc, lvs, pex and the gm_rout
-row at tt, ss_hot and ff_cold), and `make rules` measures two of the kit's rules
+![bank layouts, C1 at the bottom, then CL and C3](doc/capbank_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+Each drawn cell has a configuration of its own (signoff/gmcell.toml,
+signoff/capbank_c1.toml, signoff/capbank_cl.toml, signoff/capbank_c3.toml,
+signoff/bias.toml) with drc, lvs, pex and one row on that cell at tt, ss_hot
+and ff_cold. `make rules` measures two of the kit's rules on every drawn GDS
 with the project's own script, layout/rules.py: every N+ area outside a well
 within 20 um of a substrate tie (LU.b), and the space beside wide metal. Both
 must report zero.
@@ -227,8 +257,8 @@ make test
 |---|---|
 | `make bench BENCH=thd CORNER=ss_hot` | one bench at one corner |
 | `make signoff` | the whole sign-off of signoff/alrif.toml |
-| `make extracted` | the GDS, Magic's netlist and the merged netlist of the gmcell |
-| `make rules` | LU.b and the wide-metal spacing on the gmcell's GDS |
+| `make extracted` | the GDS, Magic's netlist and the merged netlist of every drawn cell |
+| `make rules` | LU.b and the wide-metal spacing on every drawn GDS |
 | `make layout-png` | doc/CELL_layout.png of every drawn cell from its GDS |
 | `make crossings` | every block's short bench at the crossings (doc/crossings.md) |
 | `make mismatch` | the mismatch record of doc/mismatch.md |
