@@ -32,8 +32,8 @@ signoff: extracted
 # gate finger; the filter simulates the netlist with parallel fingers merged,
 # which signoff's lvs and pex hold to the layout.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN ?= gmcell
-SCRIPTS ?= gmcell
+DRAWN ?= gmcell bias
+SCRIPTS ?= gmcell bias
 
 .PHONY: layout layout-png extracted $(DRAWN:%=extracted-%)
 layout:
@@ -53,6 +53,15 @@ $(DRAWN:%=extracted-%): extracted-%:
 
 layout-png: layout
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/layout_png.py $$cell || exit 1; done
+
+# DRAWN BIAS
+# layout/bias.py reads the resistor sizes from cells/bias_sizes.spice, which
+# the schematic includes, so a change there redraws and re-extracts together.
+.PHONY: layout-bias
+layout-bias:
+	$(PYTHON_EXE) layout/bias.py
+
+extracted-bias: layout-bias
 
 # OWN RULE CHECKS
 rules:

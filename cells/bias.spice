@@ -1,3 +1,5 @@
+.include bias_sizes.spice
+
 .subckt bias en enb vbn vbcn vbp vbcp vcm bias_ok vdd vss
 
 * CONSTANT-GM CORE
@@ -5,15 +7,19 @@ XM1 vbn vbn vss vss sg13_hv_nmos w=26u l=2u ng=3 as=13p ad=13p ps=53u pd=53u    
 XM2 vbp vbn nr vss sg13_hv_nmos w=104u l=2u ng=12 as=52p ad=52p ps=209u pd=209u    $ K = 4
 XM3 vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u          $ vbp unit, repeated in loads and buffer
 XM4 vbn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u          $ matches XM3
-XRB1 nr nh vss rppd w=1u l=27u b=0       $ 7.1 kohm
-XRB2 nh vss vss rhigh w=2u l=0.66u b=0   $ 7 % of the total, cancels the rppd TC
+XRB1 nr nh vss rppd w={bias_rb1_w} l={bias_rb1_l} b=0       $ reference, sizes in the table
+XRB2 nh vss vss rhigh w={bias_rb2_w} l={bias_rb2_l} b=0   $ 7 % of the total, cancels the rppd TC
 
 * COMMON MODE AND NMOS CASCODE
 * Rx is rhigh on purpose. Its negative TC cancels the rise of Ib with temperature, so the pair drains keep a fixed offset below vcm.
 XM5 vbcn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u        $ one vbp unit
-XRX vbcn vcm vss rhigh w=1u l=36.6u b=0                                            $ 50 kohm, Ib Rx about 0.48 V
+XRX1 vbcn nx vss rhigh w={bias_rx_w} l={bias_rx_l} b=0     $ 50 kohm with XRX2, Ib Rx about 0.48 V
+XRX2 nx vcm vss rhigh w={bias_rx_w} l={bias_rx_l} b=0
 XM6 vcm vcm ncm vss sg13_hv_nmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u      $ input pair density at 9.5 uA
-XRCM ncm vss vss rppd w=0.5u l=85u b=0                                             $ 44 kohm, tail Vds at ss_hot
+XRCM1 ncm nc1 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0   $ 44 kohm in four segments, tail Vds at ss_hot
+XRCM2 nc1 nc2 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
+XRCM3 nc2 nc3 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
+XRCM4 nc3 vss vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
 
 * PMOS CASCODE
 XM7 vbcp vbn vss vss sg13_hv_nmos w=26u l=2u ng=3 as=13p ad=13p ps=53u pd=53u      $ one vbn unit
@@ -39,13 +45,4 @@ XME2 vbcn enb vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.5p ad=0.5p ps=3u pd=3u 
 XME3 vbp en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u     $ switch
 XME4 vbcp en vdd vdd sg13_hv_pmos w=1u l=0.4u ng=1 as=0.5p ad=0.5p ps=3u pd=3u    $ switch
 
-* WIRE LOADS
-Xw1 nr vss cparasitic c=4f
-Xw2 nh vss cparasitic c=2f
-Xw3 ncm vss cparasitic c=4f
-Xw4 ns1 vss cparasitic c=2f
-Xw5 ns2 vss cparasitic c=2f
-Xw6 ns3 vss cparasitic c=2f
-Xw7 start vss cparasitic c=4f
-Xw8 ninj vss cparasitic c=2f
 .ends bias
