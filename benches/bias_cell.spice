@@ -1,4 +1,4 @@
-Alrif bias generator alone: vcm and the bias current into the loads of one gmcell and the buffer
+Alrif bias generator alone: vcm and the bias current with the devices of a gmcell on its outputs
 .option method=gear reltol=1e-4
 
 * SUPPLY AND ENABLE
@@ -10,9 +10,8 @@ Venb enb 0 pwl(0 {vdd} 4u {vdd} 4.1u 0)
 Xbias en enb vbn vbcn vbp vbcp vcm bias_ok vdd_bias 0 bias
 
 * LOADS
-* The gates that the bias drives in the filter, lumped: one tail pair, both
-* cascode pairs and the PMOS loads of a gmcell, the buffer's sources, and the
-* wires to twelve cells.
+* A tail, an NMOS cascode, a vbp unit and a PMOS cascode of a gmcell, with
+* 2 pF on each line for the other gates and the wires of the filter.
 Vunit_n unit_n 0 1.0
 XMunit_n unit_n vbn 0 0 sg13_hv_nmos w=104u l=2u ng=12 as=52p ad=52p ps=209u pd=209u   $ one tail
 Vcas_n cas_n 0 1.5

@@ -13,10 +13,10 @@ XRB2 nh vss vss rhigh w={bias_rb2_w} l={bias_rb2_l} b=0   $ 7 % of the total, ca
 * COMMON MODE AND NMOS CASCODE
 * Rx is rhigh on purpose. Its negative TC cancels the rise of Ib with temperature, so the pair drains keep a fixed offset below vcm.
 XM5 vbcn vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u        $ one vbp unit
-XRX1 vbcn nx vss rhigh w={bias_rx_w} l={bias_rx_l} b=0     $ 50 kohm with XRX2, Ib Rx about 0.48 V
+XRX1 vbcn nx vss rhigh w={bias_rx_w} l={bias_rx_l} b=0     $ Rx with XRX2, Ib Rx about 0.5 V
 XRX2 nx vcm vss rhigh w={bias_rx_w} l={bias_rx_l} b=0
 XM6 vcm vcm ncm vss sg13_hv_nmos w=5u l=1u ng=1 as=2.5p ad=2.5p ps=11u pd=11u      $ input pair density at 9.5 uA
-XRCM1 ncm nc1 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0   $ 44 kohm in four segments, tail Vds at ss_hot
+XRCM1 ncm nc1 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0   $ Rcm in four segments, tail Vds at ss_hot
 XRCM2 nc1 nc2 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
 XRCM3 nc2 nc3 vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
 XRCM4 nc3 vss vss rppd w={bias_rcm_w} l={bias_rcm_l} b=0
