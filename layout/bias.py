@@ -24,49 +24,6 @@ def um(value):
     return f"{value:.3f}u"
 
 
-# ROWS OF FINGERS
-# The primitives' mos_row takes only source and drain stripes taller than 0.5 um,
-# so the start-up stack (0.3 um) and the injector (0.5 um) are drawn by this
-# copy, which takes every stripe of at least 0.25 um.
-def mos_row(kind, islands, y0, below, above, gap=1.0, x=None):
-    row = Row()
-    widths = [island_width(len(gates), length) for _, gates, _, length in islands]
-    if x is None:
-        x = -(sum(widths) + gap * (len(islands) - 1)) / 2
-    x = snap(x)
-    row.below = draw.levels(below, lambda k: y0 - 1.2 - TRACK_PITCH * k)
-    height = max(width for _, _, width, _ in islands)
-    row.above = draw.levels(above, lambda k: y0 + height + 0.8 + TRACK_PITCH * k)
-    row.x0 = x
-    side, end = (0.27, 0.52) if kind == "n" else (0.62, 0.62)
-    for (diffusions, gates, width, length), extent in zip(islands, widths):
-        assert len(diffusions) == len(gates) + 1
-        params = {"w": f"{width * len(gates):.4f}u", "l": f"{length}u", "ng": str(len(gates))}
-        cell = draw.place("nmosHV" if kind == "n" else "pmosHV", params, x, y0)
-        stripes = [b for b in draw.shapes_of(cell, "Metal1") if b.height() >= 0.25]
-        polys = draw.shapes_of(cell, "GatPoly")
-        assert len(stripes) == len(diffusions) and len(polys) == len(gates), (diffusions, len(stripes))
-        for stripe, net in zip(stripes, diffusions):
-            xc = x + stripe.center().x
-            track = row.above[net]
-            draw.box("Metal1", xc - 0.08, y0 + stripe.top - 0.1, xc + 0.08, track.y)
-            draw.via1(xc, track.y)
-            track.xs.append(xc)
-        for poly, net in zip(polys, gates):
-            xc = x + poly.center().x
-            track = row.below[net]
-            draw.box("GatPoly", x + poly.left, y0 - 0.65, x + poly.right, y0 + poly.bottom + 0.05)
-            draw.square("Cont", xc, y0 - 0.5, 0.16)
-            draw.box("Metal1", xc - PAD / 2, y0 - 0.37, xc + PAD / 2, track.y)
-            draw.via1(xc, track.y)
-            track.xs.append(xc)
-        x = snap(x + extent + gap)
-    row.x1 = x - gap
-    draw.box("ThickGateOx", row.x0 - side, y0 - end, row.x1 + side, y0 + height + end)
-    row.top = max(t.y for t in row.above.values()) + 0.45
-    return row
-
-
 # FLOORPLAN
 EDGE = 29.6          # vss and vdd columns
 TAP_X = 28.2
@@ -75,7 +32,7 @@ UNIT = 26 / 3        # finger of the vbn unit, as in the gmcell's tails
 
 def nmos_block(y, islands, below, above):
     tap = draw.ptap_strip(-TAP_X, TAP_X, y)
-    row = mos_row("n", islands, y + 0.78 + 0.3 + bottom_for(below), below, above)
+    row = draw.mos_row("n", islands, y + 0.78 + 0.3 + bottom_for(below), below, above, min_stripe=0.25)
     row.tap = tap
     return row
 
@@ -182,7 +139,7 @@ ntap_low = draw.ntap_strip(-TAP_X, TAP_X, well_base + 1.0)
 
 # PMOS MIRROR: XM4 and XM3 share a source, XM5 beside them, dummies at the ends
 below_p = ["vdd", "vbp", "vbcp", "en", "start"]
-mirror = mos_row("p", [
+mirror = draw.mos_row("p", [
     (["vdd", "vdd"], ["vdd"], 10, 2),
     (["vbn", "vdd", "vbp"], ["vbp", "vbp"], 10, 2),                # XM4, XM3
     (["vbcn", "vdd", "vdd"], ["vbp", "vdd"], 10, 2),               # XM5
@@ -191,13 +148,13 @@ mirror = mos_row("p", [
     (["vbcp", "vdd"], ["en"], 1, 0.4),                             # XME4
     (["bias_ok", "vdd"], ["start"], 2, 0.4),                       # XMI1
 ], well_base + 1.0 + 1.0 + 0.3 + bottom_for(below_p), below_p,
-    ["vdd", "vbn", "vbp", "vbcn", "vbcp", "start", "bias_ok"])
+    ["vdd", "vbn", "vbp", "vbcn", "vbcp", "start", "bias_ok"], min_stripe=0.25)
 
 # START-UP PULL-UP: four fingers in series
 below_s = ["enb"]
-stack = mos_row("p", [
+stack = draw.mos_row("p", [
     (["vdd", "ns1", "ns2", "ns3", "start"], ["enb"] * 4, 0.3, 10),  # XMS1, XMS2, XMS7, XMS8
-], mirror.top + 0.3 + bottom_for(below_s), below_s, ["vdd", ("ns1", "ns2", "ns3"), "start"])
+], mirror.top + 0.3 + bottom_for(below_s), below_s, ["vdd", ("ns1", "ns2", "ns3"), "start"], min_stripe=0.25)
 ntap_high = draw.ntap_strip(-TAP_X, TAP_X, stack.top + 0.3)
 well_top = stack.top + 0.3 + 1.0 + 1.0
 draw.box("NWell", -TAP_X - 0.8, well_base, TAP_X + 0.8, well_top)

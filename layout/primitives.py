@@ -191,12 +191,14 @@ class Drawing:
                 found[net] = self.new_track(net, height(k))
         return found
 
-    def mos_row(self, kind, islands, y0, below, above, gap=GAP, x=None):
+    def mos_row(self, kind, islands, y0, below, above, gap=GAP, x=None, min_stripe=0.5):
         """Islands of (diffusion nets, gate nets, finger width, L), left to right, with the active bottom at y0.
 
         Gates are contacted below the active and reach the tracks of below (listed
         top down); diffusions reach the tracks of above (listed bottom up). The row
-        is centred on x = 0 unless its left edge x is given.
+        is centred on x = 0 unless its left edge x is given. The PCell's source and
+        drain stripes are told from its other Metal1 by their height, at least
+        min_stripe um, which narrow fingers need lowered.
         """
         row = Row()
         widths = [island_width(len(gates), length) for _, gates, _, length in islands]
@@ -214,7 +216,7 @@ class Drawing:
             assert len(diffusions) == len(gates) + 1
             params = {"w": f"{width * len(gates):.4f}u", "l": f"{length}u", "ng": str(len(gates))}
             cell = self.place("nmosHV" if kind == "n" else "pmosHV", params, x, y0)
-            stripes = [b for b in self.shapes_of(cell, "Metal1") if b.height() > 0.5]
+            stripes = [b for b in self.shapes_of(cell, "Metal1") if b.height() >= min_stripe]
             polys = self.shapes_of(cell, "GatPoly")
             assert len(stripes) == len(diffusions) and len(polys) == len(gates)
             for stripe, net in zip(stripes, diffusions):
