@@ -339,6 +339,69 @@ Failures met while the first circuit was brought up, with their cause and fix.
   figure. The model's range switch time is taken from it and moves by about
   0.06 ns.
 
+## Drawn banks
+
+- The sizes sit in cells/capbank_sizes.spice. layout/capbank.py fits each
+  piece's width to its capacitance, edges included, and types the schematic
+  cells out from the same table, so the fit stays in one place. Netgen does
+  read sizes that are .param expressions of an included table (a 10% change
+  of one was caught on a test cell), which the bias uses.
+- The first floorplan took 149000 um2 for the five banks, with the switch row
+  below the array and each range fixed half in one row. The switch row now
+  sits under the lowest MIM rows, which hold only Metal4 and up, and the fixed
+  and range fixed halves are cut into pieces that fill every row to one width:
+  114567 um2.
+- DRC found TM1.b where the cmim PCell's TopMetal1 overhangs its MIM by
+  0.045 um next to a top plate's drop to Metal4 (gap widened from 3.7 to
+  4.3 um), and M4.d on a lone Metal4 pad between Via3 and Via4 (now 0.4 um
+  square).
+- Code 3 did not equal code 1 plus code 2 less code 0 on the first extraction,
+  because the wires of two switched nets side by side coupled by about 40 fF,
+  so one bit's step depended on another's state. A vss shield or a node track
+  now lies between any two switched nets, and the trim strays are fitted to
+  codes 0, 3 and 7.
+- The extracted strays are taken off the fixed halves and added to each unit,
+  fitted in three to four rounds of extraction and simulation of each size.
+  At tt the drawn banks alone give the schematic banks' capacitance within
+  0.01% at codes 0, 3 and 7 and 0.05% at range 1, and C3's code 7 over code 3
+  is 1.3289. The bottom plates' and wires' capacitance to the substrate raises
+  the common-mode capacitance per side at code 0 from about 0.4 pF to 0.62 pF
+  (C1) and 1.13 pF (C3).
+- Once drawn, the bank's schematic cells carry the fixed parts less the
+  extracted strays, so they are LVS references only. Simulated as schematics
+  they read low (the capbank bench gave 7.455 pF at code 3 and a code 0 over
+  code 3 ratio of 0.717).
+
+## Drawn bias
+
+- The resistor sizes sit in cells/bias_sizes.spice, which cells/bias.spice
+  includes and layout/bias.py reads. Rx is two rhigh strips and Rcm four rppd
+  strips between dummies, so that they fit the cell's height.
+- The extra heads of the split strips added about 420 ohm to Rcm and took vcm
+  at ss_hot_lowres from 1.587 to 1.594 V, within 6 mV of its row. Each strip
+  is shortened by the resistance of its extra heads, and vcm is back at
+  1.587 V.
+- With the resistor of the bias reference halved (the planted fault), the Rcm
+  heads overlapped the tracks above the resistors and LVS failed. The tracks
+  now sit above the tallest resistor.
+- With the extracted bias in the filter, the startup bench ran for more than
+  18 minutes in its first transient at tt and a function run for more than 10
+  (about 87 and 40 s before). It did not depend on the parasitics or the
+  dummies, and the same devices in another line order were fast, so KLU's
+  pivot order was the cause. pivrel=0.1 in the configuration's options brings
+  them to 80 and 47 s.
+- The function bench then stopped with "timestep too small" during the en
+  edge (2.004 to 2.005 us), on xdut.en_hv, the shifter's inb, a start-up stack
+  node or a trim pin, at tt and at ff_cold with the input common mode at
+  vcm - 0.1 V. It failed the same way without KLU and at pivrel 0.01 to 0.5,
+  and a 1e12 ohm shunt, a 20 ns en edge, vntol 1e-5, gear of order 2 or abstol
+  1e-11 each mended one case and left another failing, so the solve at that
+  instant is on a knife edge rather than broken by one element. A charge
+  tolerance of 1e-15 C (chgtol, against 1e-14) let all three failing runs
+  through at the same run time (43 to 47 s, with the tone's gain within
+  0.0002 dB of the runs that did pass); 1e-16 did too but ran about 30%
+  longer. The configuration's options now carry pivrel=0.1 and chgtol=1e-15.
+
 ## Common-mode loops broken inside the extracted cell
 
 - The probe at the cell pins saw no loop, because each CMFB senses and drives
