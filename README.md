@@ -179,7 +179,7 @@ AND gates and the buffer are still schematic.
 | capbank_c1 (C1 and C5) | layout/capbank.py | 140.5 x 97.0 | 13628 |
 | capbank_cl (CL2 and CL4) | layout/capbank.py | 281.8 x 97.0 | 27333 |
 | capbank_c3 | layout/capbank.py | 323.2 x 101.0 | 32645 |
-| bias | layout/bias.py | BIASSIZE | BIASAREA |
+| bias | layout/bias.py | 59.6 x 102.9 | 6133.4 |
 
 The five banks take 114567 um2 together, against 0.12 mm2 in the plan.
 
@@ -196,7 +196,12 @@ The five banks take 114567 um2 together, against 0.12 mm2 in the plan.
   a switch. The switches sit under the bottom rows, vss tracks shield the
   switched nets from each other, and vss Metal5 strips run above and below
   the array.
-- Bias: BIASTEXT
+- Bias: the constant-gm core's unit and K = 4 devices share one row in common
+  centroid with dummies at both ends, the other NMOS (cascode bias, vcm
+  replica, start-up, enable and bias_ok) stand in a second row, and the PMOS
+  mirror and the start-up pull-up stack sit in the n-well above. The
+  reference, Rcm and Rx strips stand side by side between a dummy rppd and a
+  dummy rhigh strip.
 - Every dummy has its gate and both diffusions on one net, so LVS drops it.
 
 The sizes that a planted fault changes sit in tables of .param lines:

@@ -60,6 +60,19 @@ of them fails CI. Each was found by running the case here.
   MIM and switches whose values hardly move with those voltages; how far the
   figures move was not measured.
 
+- With the drawn bias, the function bench stopped with "timestep too small"
+  during the en edge in some runs (tt and ff_cold, input common mode at
+  vcm - 0.1 V), and several unrelated changes each mended one case and broke
+  none or another (doc/design_notes.md, Drawn bias). chgtol=1e-15 let every
+  case through that was tried; the cause inside the solve was not found, so
+  another corner or sample may meet it again.
+- The extracted strays in cells/capbank_sizes.spice were fitted by hand-run
+  rounds of extraction and simulation of each bank alone at tt, with a script
+  that is not in the project. After a change of the drawing they must be fitted
+  again the same way; nothing in CI tells that they are stale, except the
+  banks' own rows (c_code3_ratio within 1.5% of the schematic bank) and the
+  capbank rows of the filter.
+
 ## In the project's tests
 
 - A copy of layout/rules.py that counts violating edge pairs instead of merged
