@@ -1,11 +1,24 @@
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")]
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+# The kit's library writes its preprocessed modules to the temp folder under
+# fixed names and removes them, so two drawing scripts that start together
+# (the planted faults' builds) delete each other's files. Each import gets a
+# temp folder of its own.
+_kit_temp = tempfile.mkdtemp(prefix="alrif-pcells-")
+tempfile.tempdir = _kit_temp
+try:
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+finally:
+    tempfile.tempdir = None
+    shutil.rmtree(_kit_temp, ignore_errors=True)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -402,6 +402,18 @@ Failures met while the first circuit was brought up, with their cause and fix.
   0.0002 dB of the runs that did pass); 1e-16 did too but ran about 30%
   longer. The configuration's options now carry pivrel=0.1 and chgtol=1e-15.
 
+## Drawing scripts side by side
+
+- The first clean-clone CI run with the drawn banks and bias (commit 221374b)
+  met all 86 spec rows but failed its faults check: fault_circuit's build
+  stopped in `make layout` with FileNotFoundError on
+  /tmp/via_stack_code_pre.py. The kit's PCell library writes its preprocessed
+  modules to the temp folder under fixed names and removes them after the
+  import, and fault_circuit's and fault_circuit_model's builds ran their
+  drawing scripts at the same time, so one removed the other's file.
+  layout/primitives.py now gives each import a temp folder of its own; eight
+  drawing scripts started together all passed.
+
 ## Common-mode loops broken inside the extracted cell
 
 - The probe at the cell pins saw no loop, because each CMFB senses and drives
