@@ -1,7 +1,5 @@
 Alrif bias block: vcm, bias current, start-up and the headroom of every tail and of the buffer
-* The drawn bias's netlist needs KLU's looser pivot threshold to keep the
-* power-up transient fast, and a tighter charge tolerance to pass the en edge.
-.option method=gear reltol=1e-4 klu pivrel=0.1 chgtol=1e-15
+.option method=gear reltol=1e-4 klu
 
 * CONTROL AND BIAS
 Xup_en en en_hv en_hvb vddd vdd 0 levelup

@@ -3,9 +3,7 @@ Alrif power from vdd and vddd in transient
 .include cells/alrif.spice
 .include benches/fixture.spice
 .param range=0
-* The drawn bias's netlist needs KLU's looser pivot threshold to keep the
-* power-up transient fast, and a tighter charge tolerance to pass the en edge.
-.option method=gear reltol=1e-4 klu pivrel=0.1 chgtol=1e-15
+.option method=gear reltol=1e-4 klu
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=200k range={range}

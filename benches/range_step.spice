@@ -2,9 +2,7 @@ Alrif range change while a 100 kHz tone runs
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-* The drawn bias's netlist needs KLU's looser pivot threshold to keep the
-* power-up transient fast, and a tighter charge tolerance to pass the en edge.
-.option method=gear reltol=1e-4 klu pivrel=0.1 chgtol=1e-15
+.option method=gear reltol=1e-4 klu
 
 * TIMING
 * The output settles from power-up within 7 us at every corner (to the limits

@@ -5,9 +5,7 @@ Alrif THD at 300 mVpp differential, 200 kHz at range 0 and 100 kHz at range 1
 .param dcm=0 range=0
 .param freq = {200k/(1 + range)}
 .csparam tstop = {10u + 4/freq + 2u}
-* The drawn bias's netlist needs KLU's looser pivot threshold to keep the
-* power-up transient fast, and a tighter charge tolerance to pass the en edge.
-.option method=gear reltol=1e-4 klu pivrel=0.1 chgtol=1e-15
+.option method=gear reltol=1e-4 klu
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq={freq} dcm={dcm} range={range}

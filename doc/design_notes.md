@@ -388,7 +388,8 @@ Failures met while the first circuit was brought up, with their cause and fix.
   18 minutes in its first transient at tt and a function run for more than 10
   (about 87 and 40 s before). It did not depend on the parasitics or the
   dummies, and the same devices in another line order were fast, so KLU's
-  pivot order was the cause. pivrel=0.1 brings them to 80 and 47 s.
+  pivot order was the cause. pivrel=0.1 in the configuration's options brings
+  them to 80 and 47 s.
 - The function bench then stopped with "timestep too small" during the en
   edge (2.004 to 2.005 us), on xdut.en_hv, the shifter's inb, a start-up stack
   node or a trim pin, at tt and at ff_cold with the input common mode at
@@ -399,13 +400,7 @@ Failures met while the first circuit was brought up, with their cause and fix.
   tolerance of 1e-15 C (chgtol, against 1e-14) let all three failing runs
   through at the same run time (43 to 47 s, with the tone's gain within
   0.0002 dB of the runs that did pass); 1e-16 did too but ran about 30%
-  longer.
-- With both options in the configuration, the clean-clone CI run of 8130e75
-  took 161 CPU-minutes of user time, and the capbank bench at tt took 1.6
-  minutes against 1.1 without them. The AC decks take their operating point
-  with the supplies and en held at their final values, so they have no en
-  edge. The options now sit only in the decks that power the filter up
-  through the en edge (function, thd, power, range_step, startup and bias).
+  longer. The configuration's options now carry pivrel=0.1 and chgtol=1e-15.
 
 ## Drawing scripts side by side
 
