@@ -401,6 +401,16 @@ Failures met while the first circuit was brought up, with their cause and fix.
   through at the same run time (43 to 47 s, with the tone's gain within
   0.0002 dB of the runs that did pass); 1e-16 did too but ran about 30%
   longer. The configuration's options now carry pivrel=0.1 and chgtol=1e-15.
+- With both options in the configuration, the clean-clone CI run of 8130e75
+  took 161 CPU-minutes of user time, and the capbank bench at tt took 1.6
+  minutes against 1.1 without them. Moving the options into the decks with an
+  en edge alone (function, thd, power, range_step, startup, bias) was tried in
+  CI (3bcf4bd) and stopped by hand: ac_trim and psrr runs had taken 17 to 24
+  CPU-minutes each after 25 minutes, against 2 at most before, because their
+  pseudo-transient operating point with the drawn bias meets the same pivot
+  order as the start-up transient. The options went back into the
+  configuration, and the CI time stays above the 150 CPU-minutes of the plan
+  (doc/ci_time.md).
 
 ## Drawing scripts side by side
 
