@@ -275,7 +275,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
      - fault_circuit caught by ``bank_code7`` and fault_circuit_model by
        ``gm_range`` on the drawn banks and bias, and fault_range by
        ``range_ratio`` at the corners whose chosen code has unequal bits 0 and
-       1, CI run of RUNID.
+       1, CI run of e064882.
    * - R6-2
      - serious
      - fc_trim_boundary's scale is read only by the schematic bank's fixed part,
@@ -284,7 +284,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        node's fixed share across the node as two antiparallel kit capacitors,
        doubled at range 1, and the scale is found again on the drawn banks.
      - ``fc_trim_boundary``, ``fc_trim_boundary_code`` and
-       ``fc_trim_boundary_range1`` at ss_hot, CI run of RUNID.
+       ``fc_trim_boundary_range1`` at ss_hot, CI run of e064882.
    * - R6-3
      - serious
      - A ring of full dummy units round each bank would take the five banks to
@@ -292,7 +292,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
      - The drawn banks have vss Metal5 strips above and below each array and
        no dummy units.
      - The drawn banks' ``area_um2`` in their own configurations, CI run of
-       RUNID (README).
+       e064882 (README).
    * - R6-4
      - serious
      - Range 1 at every corner of every bench adds about 48 CPU-minutes and
@@ -343,7 +343,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        tables. The capbank bench reads the trim and range lines on probe
        gates of its own.
      - fault_circuit (``bank_code7``) and fault_circuit_model (``gm_range``),
-       and every capbank row on the drawn banks, CI run of RUNID.
+       and every capbank row on the drawn banks, CI run of e064882.
    * - R7-4
      - serious
      - The whole-filter macro, listed with a layout in the filter's
@@ -362,7 +362,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        switches under the bottom rows.
      - ``capbank_c1.area_um2``, ``capbank_cl.area_um2`` and
        ``capbank_c3.area_um2`` from lvs in their own configurations, 114567
-       um2 for the five banks, CI run of RUNID.
+       um2 for the five banks, CI run of e064882.
    * - R7-6
      - serious
      - Range falling at tt, code 3: the AND gate's clamp output rose about
@@ -373,7 +373,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        the other side's driven line after its driver, with 2.1 and 2.2 ns of
        dead time at tt (doc/design_notes.md, Range drive).
      - ``range_cm_excursion_up`` and ``range_cm_excursion_down``, bounded at
-       0.15 V at every corner, CI run of RUNID.
+       0.15 V at every corner, CI run of e064882.
 
 The review of the built model and logic found sound, by simulation: the control
 sequences (reset, en_req pulses shorter than a clock, trim loads held or given

@@ -45,23 +45,22 @@ doubles every node capacitance at every code, which moves the corner to
 ## Results
 
 Every row of the specification and of the project's own configuration, one line
-a row with its worst value, as the CI sign-off run of commit 1dd3a5a on a clean
-clone printed it on 2026-12-25. Both configurations ended `SIGNOFF PASS`:
-signoff/alrif.toml with 84 of 84 spec items and the four planted faults (three
-in circuits, one in the logic) caught, and signoff/gmcell.toml with drc, lvs,
-pex, the gm_rout row and the planted layout fault. signoff/pending is empty. The
-whole of .ci/run took 1194 s of wall time on 8 cores and 133 CPU-minutes of
-user time (`/usr/bin/time -v`, empty HOME); doc/ci_time.md gives the CPU time
-of each bench. The commits after 1dd3a5a change only documents, the table
-generator and its tests. The CI run of commit 4b69ec7 on a clean clone with an
-empty HOME (498 tests passed) gave the same verdicts, the same table to the
-digits shown and an empty signoff/pending, in 1196 s and 132 CPU-minutes of
-user time; the commit after it changes only this paragraph.
+a row with its worst value, as the CI sign-off run of commit e064882 on a clean
+clone printed it on 2026-12-25. Every configuration ended `SIGNOFF PASS`:
+signoff/alrif.toml with 86 of 86 spec items and the four planted faults (three
+in circuits, one in the logic) caught, and each drawn cell's own configuration
+(signoff/gmcell.toml, signoff/capbank_c1.toml, signoff/capbank_cl.toml,
+signoff/capbank_c3.toml, signoff/bias.toml) with drc, lvs, pex, its row and,
+where it has one, its planted fault. signoff/pending is empty. The whole of
+.ci/run (504 tests passed) took WALLS s of wall time on 8 cores and
+0 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME);
+doc/ci_time.md gives the CPU time of each bench. The commits after e064882
+change only documents and the pictures that they show.
 
-The gmcell is the extracted layout in every position of every bench that
-simulates it ("extracted gmcell"); every other block is its schematic. The model
-rows compare the real-number model with that filter ("model and extracted
-gmcell"), logic_bench runs the RTL around the model, and logic_flow is the
+The Netlist column names the drawn cells whose extracted netlists the bench
+simulates in every position ("extracted gmcell, banks and bias" for the whole
+filter); every other block is its schematic. The model rows compare the
+real-number model with that filter, logic_bench runs the RTL around the model, and logic_flow is the
 routed alrif_ctrl. doc/results.md gives every value, corner by corner, and both
 tables are generated from that run's `build/signoff/alrif/spec/values.csv` by
 `python3 doc/results_table.py VALUES.csv RUN` (with `--full` for
@@ -70,97 +69,97 @@ to the nearer limit, in the row's unit.
 
 | Row | Limit | Worst | Where | Margin | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| function_typ | >= -0.5 <= 0.5 | -0.05837 dB | tt | 0.442 | met | extracted gmcell | CI, 1dd3a5a |
-| function_corners | >= -0.5 <= 0.5 | -0.1016 dB | ss_hot_lowres | 0.398 | met | extracted gmcell | CI, 1dd3a5a |
-| fc_trimmed | >= 1.84 <= 2.16 | 1.892 MHz | ss_hot_lowres | 0.0523 | met | extracted gmcell | CI, 1dd3a5a |
-| fc_untrimmed | reported | 1.582 to 2.499 MHz | ss_hot |  | reported | extracted gmcell | CI, 1dd3a5a |
-| dc_gain | >= -0.5 <= 0.5 | -0.09615 dB | ss_hot_lowres | 0.404 | met | extracted gmcell | CI, 1dd3a5a |
-| atten_10mhz | >= 45 | 69.84 dB | ff_cold | 24.8 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_1mhz | >= 40 | 90.02 dB | ss_cold | 50 | met | extracted gmcell | CI, 1dd3a5a |
-| thd_200k | <= -38 | -60.28 dBc | ss_cold | 22.3 | met | extracted gmcell | CI, 1dd3a5a |
-| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.01814 dB | tt, sigma of 30 samples | 0.282 | met | extracted gmcell | CI, 1dd3a5a |
-| power | <= 8 | 4.533 mW | tt | 3.47 | met | extracted gmcell | CI, 1dd3a5a |
-| noise | <= 300 | 156.9 uV | ss_hot | 143 | met (stretch) | extracted gmcell | CI, 1dd3a5a |
-| cmfb_stability | >= 45 | 72.4 deg | ss_hot_lowres | 27.4 | met | extracted gmcell | CI, 1dd3a5a |
-| bias_startup | <= 20 | 4.154 us | ss_cold | 15.8 | met | extracted gmcell | CI, 1dd3a5a |
-| model_fc | <= 3 | 0.1449 % | ss_hot | 2.86 | met | model and extracted gmcell | CI, 1dd3a5a |
-| logic_bench | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 1dd3a5a |
-| logic_reset | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 1dd3a5a |
-| logic_setup | >= 0 | 11.99 ns | tt | 12 | met | routed layout | CI, 1dd3a5a |
-| logic_hold | >= 0 | 0.0812 ns | tt | 0.0812 | met | routed layout | CI, 1dd3a5a |
-| logic_route | <= 0 | 0 | tt | 0 | met | routed layout | CI, 1dd3a5a |
-| function_cm_range | >= -0.5 <= 0.5 | -0.1566 dB | ss_hot_lowres dcm=0.1 | 0.343 | met | extracted gmcell | CI, 1dd3a5a |
-| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.892 MHz | ss_hot_lowres dcm=0.1 | 0.0522 | met | extracted gmcell | CI, 1dd3a5a |
-| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.1447 dB | ss_hot_lowres dcm=0.1 | 0.355 | met | extracted gmcell | CI, 1dd3a5a |
-| trim_code | reported | 1 to 6 | ss_cold |  | reported | extracted gmcell | CI, 1dd3a5a |
-| trim_range_up | >= 1.24 | 1.324 | ff_cold | 0.0839 | met | extracted gmcell | CI, 1dd3a5a |
-| trim_range_down | <= 0.76 | 0.755 | ff_cold | 0.00497 | met | extracted gmcell | CI, 1dd3a5a |
-| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.013 | met | extracted gmcell | CI, 1dd3a5a |
-| buffer_headroom | >= 0.45 | 0.6056 V | ss_hot_lowres | 0.156 | met | extracted gmcell | CI, 1dd3a5a |
-| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell | CI, 1dd3a5a |
-| cell_current | >= 55 <= 170 | 67.77 uA | ss_cold | 12.8 | met | extracted gmcell | CI, 1dd3a5a |
-| tail_headroom_cm_range | >= 0.2 | 0.2101 V | ss_cold | 0.0101 | met | extracted gmcell | CI, 1dd3a5a |
-| gm_rout | >= 400 | 1728 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_code0 | >= 5.2 <= 6.8 | 6.66 pF | ss_hot | 0.14 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_code3 | >= 6.9 <= 9 | 8.812 pF | ss_hot | 0.188 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_code7 | >= 9.2 <= 12 | 11.68 pF | ss_hot | 0.319 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_step_down | >= 0.74 <= 0.77 | 0.7566 | ss_hot_lowres | 0.0134 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_step_up | >= 1.3 <= 1.35 | 1.326 | ss_cold | 0.0242 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_q | >= 100 | 171.8 | ss_hot | 71.8 | met | extracted gmcell | CI, 1dd3a5a |
-| buffer_gain | >= -0.3 <= 0 | -0.03593 dB | ff_cold | 0.0359 | met | schematic | CI, 1dd3a5a |
-| buffer_bandwidth | >= 20 | 52.6 MHz | ss_hot | 32.6 | met | schematic | CI, 1dd3a5a |
-| buffer_headroom_peak | >= 0.45 | 0.5251 V | ss_hot_lowres | 0.0751 | met | schematic | CI, 1dd3a5a |
-| buffer_headroom_peak_mismatch | >= 0.45 | 0.5082 V | ss_hot_lowres sample 2 | 0.0582 | met | schematic | CI, 1dd3a5a |
-| start_clear | <= 0.3 | 0.03484 V | ff_cold | 0.265 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_mismatch | >= 40 | 63.01 dB | ss_cold sample 3 | 23 | met | extracted gmcell | CI, 1dd3a5a |
-| cm_gain_1mhz | <= -6 | -25.66 dB | ss_cold | 19.7 | met | extracted gmcell | CI, 1dd3a5a |
-| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell | CI, 1dd3a5a |
-| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | schematic | CI, 1dd3a5a |
-| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, 1dd3a5a |
-| levelup_delay | <= 20 | 10.36 ns | ss_hot | 9.64 | met | schematic | CI, 1dd3a5a |
-| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, 1dd3a5a |
-| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | schematic | CI, 1dd3a5a |
-| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, 1dd3a5a |
-| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, 1dd3a5a |
-| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, 1dd3a5a |
-| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, 1dd3a5a |
-| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | schematic | CI, 1dd3a5a |
-| fc_trim_boundary | >= 1.84 <= 2.16 | 1.866 MHz | ss_hot cscale=1.016 | 0.0261 | met | extracted gmcell | CI, 1dd3a5a |
-| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.016 | 0 | met | extracted gmcell | CI, 1dd3a5a |
-| tail_headroom | >= 0.3 | 0.3285 V | ss_cold | 0.0285 | met | extracted gmcell | CI, 1dd3a5a |
-| tail_headroom_mismatch | >= 0.3 | 0.3165 V | ss_cold sample 5 | 0.0165 | met | extracted gmcell | CI, 1dd3a5a |
-| buffer_headroom_mismatch | >= 0.45 | 0.5935 V | ss_hot_lowres sample 7 | 0.144 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_signal_path | >= -1 <= 1 | -0.1491 dB | ss_hot | 0.851 | met | extracted gmcell | CI, 1dd3a5a |
-| noise_signal_path | >= -1 <= 1 | -0.1491 dB | ss_hot | 0.851 | met | extracted gmcell | CI, 1dd3a5a |
-| bias_ok_rise_vdd | <= 3 | 0.7347 V | ff_cold | 2.27 | met | schematic | CI, 1dd3a5a |
-| bias_ok_fall_vdd | <= 3 | 0.6634 V | ff_cold | 2.34 | met | schematic | CI, 1dd3a5a |
-| model_fc_code0 | <= 3 | 0.1602 % | ss_cold | 2.84 | met | model and extracted gmcell | CI, 1dd3a5a |
-| model_fc_code7 | <= 3 | 0.1251 % | ss_hot | 2.87 | met | model and extracted gmcell | CI, 1dd3a5a |
-| model_fc_range1 | <= 3 | 0.4203 % | ss_hot_lowres | 2.58 | met | model and extracted gmcell | CI, 1dd3a5a |
-| model_dc_gain | >= -0.5 <= 0.5 | -0.09618 dB | ss_hot_lowres | 0.404 | met | model and extracted gmcell | CI, 1dd3a5a |
-| model_dc_gain_match | <= 0.1 | 0.003081 dB | ss_cold | 0.0969 | met | model and extracted gmcell | CI, 1dd3a5a |
-| fc_range1 | >= 0.92 <= 1.08 | 0.9428 MHz | ss_hot | 0.0228 | met | extracted gmcell | CI, 1dd3a5a |
-| range_ratio | >= 1.97 <= 2.03 | 2.008 | ss_hot | 0.0216 | met | extracted gmcell | CI, 1dd3a5a |
-| dc_gain_range1 | >= -0.5 <= 0.5 | -0.09614 dB | ss_hot_lowres | 0.404 | met | extracted gmcell | CI, 1dd3a5a |
-| atten_5mhz_range1 | >= 45 | 69.77 dB | ff_cold | 24.8 | met | extracted gmcell | CI, 1dd3a5a |
-| fc_trim_boundary_range1 | >= 0.92 <= 1.08 | 0.9286 MHz | ss_hot cscale=1.016 | 0.00856 | met | extracted gmcell | CI, 1dd3a5a |
-| gain_sigma_500k_range1 | <= 0.3 (sigma of 10) | 0.01955 dB | tt, sigma of 10 samples | 0.28 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_range1 | >= 40 | 98.05 dB | ss_cold range=1 | 58.1 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_range1_mismatch | >= 40 | 59.27 dB | ss_cold range=1 sample 3 | 19.3 | met | extracted gmcell | CI, 1dd3a5a |
-| psrr_signal_path_range1 | >= -1 <= 1 | -0.1612 dB | ss_hot range=1 | 0.839 | met | extracted gmcell | CI, 1dd3a5a |
-| thd_range1 | <= -38 | -60.27 dBc | ss_cold range=1 | 22.3 | met | extracted gmcell | CI, 1dd3a5a |
-| power_range1 | reported | 4.533 to 4.533 mW | tt range=1 |  | reported | extracted gmcell | CI, 1dd3a5a |
-| bank_range_ratio_code0 | >= 1.98 <= 2.02 | 1.998 | ss_hot_lowres | 0.0176 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_range_ratio_code3 | >= 1.98 <= 2.02 | 2.002 | ff_cold | 0.0177 | met | extracted gmcell | CI, 1dd3a5a |
-| bank_range_ratio_code7 | >= 1.98 <= 2.02 | 2.003 | ff_cold | 0.0171 | met | extracted gmcell | CI, 1dd3a5a |
-| range_gain_up | >= -0.5 <= 0.5 | -0.1008 dB | ss_hot_lowres | 0.399 | met | extracted gmcell | CI, 1dd3a5a |
-| range_gain_down | >= -0.5 <= 0.5 | -0.09985 dB | ss_hot_lowres | 0.4 | met | extracted gmcell | CI, 1dd3a5a |
-| range_settle_up | <= 10 | 1.229 us | ss_hot | 8.77 | met | extracted gmcell | CI, 1dd3a5a |
-| range_settle_down | <= 10 | 0.6094 us | ss_hot | 9.39 | met | extracted gmcell | CI, 1dd3a5a |
-| range_cm_excursion_up | reported | 1.631 to 37.62 mV | ss_hot_lowres |  | reported | extracted gmcell | CI, 1dd3a5a |
-| range_cm_excursion_down | reported | 341.3 to 583.7 mV | ss_hot |  | reported | extracted gmcell | CI, 1dd3a5a |
-| noise_range1 | <= 300 | 100.8 uV | tt range=1 | 199 | met (stretch) | extracted gmcell | CI, 1dd3a5a |
-| noise_signal_path_range1 | >= -1 <= 1 | -0.07853 dB | tt range=1 | 0.921 | met | extracted gmcell | CI, 1dd3a5a |
+| function_typ | >= -0.5 <= 0.5 | -0.05851 dB | tt | 0.441 | met | extracted gmcell, banks and bias | CI, e064882 |
+| function_corners | >= -0.5 <= 0.5 | -0.1017 dB | ss_hot_lowres | 0.398 | met | extracted gmcell, banks and bias | CI, e064882 |
+| fc_trimmed | >= 1.84 <= 2.16 | 1.908 MHz | ss_hot | 0.0675 | met | extracted gmcell, banks and bias | CI, e064882 |
+| fc_untrimmed | reported | 1.591 to 2.475 MHz | ss_hot |  | reported | extracted gmcell, banks and bias | CI, e064882 |
+| dc_gain | >= -0.5 <= 0.5 | -0.09612 dB | ss_hot_lowres | 0.404 | met | extracted gmcell, banks and bias | CI, e064882 |
+| atten_10mhz | >= 45 | 69.65 dB | ss_hot_lowres | 24.6 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_1mhz | >= 40 | 65.43 dB | ss_cold | 25.4 | met | extracted gmcell, banks and bias | CI, e064882 |
+| thd_200k | <= -38 | -60.35 dBc | ss_cold | 22.3 | met | extracted gmcell, banks and bias | CI, e064882 |
+| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.02967 dB | tt, sigma of 30 samples | 0.27 | met | extracted gmcell, banks and bias | CI, e064882 |
+| power | <= 8 | 4.534 mW | tt | 3.47 | met | extracted gmcell, banks and bias | CI, e064882 |
+| noise | <= 300 | 156.8 uV | ss_hot | 143 | met (stretch) | extracted gmcell, banks and bias | CI, e064882 |
+| cmfb_stability | >= 45 | 79.55 deg | ss_hot_lowres | 34.5 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bias_startup | <= 20 | 4.179 us | ss_cold | 15.8 | met | extracted gmcell, banks and bias | CI, e064882 |
+| model_fc | <= 3 | 0.1697 % | ss_hot | 2.83 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| logic_bench | <= 0 | 0 | tt | 0 | met | model and RTL | CI, e064882 |
+| logic_reset | <= 0 | 0 | tt | 0 | met | model and RTL | CI, e064882 |
+| logic_setup | >= 0 | 11.99 ns | tt | 12 | met | routed layout | CI, e064882 |
+| logic_hold | >= 0 | 0.0812 ns | tt | 0.0812 | met | routed layout | CI, e064882 |
+| logic_route | <= 0 | 0 | tt | 0 | met | routed layout | CI, e064882 |
+| function_cm_range | >= -0.5 <= 0.5 | -0.1564 dB | ss_hot_lowres dcm=0.1 | 0.344 | met | extracted gmcell, banks and bias | CI, e064882 |
+| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.907 MHz | ss_hot dcm=0.1 | 0.0675 | met | extracted gmcell, banks and bias | CI, e064882 |
+| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.1444 dB | ss_hot_lowres dcm=0.1 | 0.356 | met | extracted gmcell, banks and bias | CI, e064882 |
+| trim_code | reported | 1 to 6 | ss_cold |  | reported | extracted gmcell, banks and bias | CI, e064882 |
+| trim_range_up | >= 1.24 | 1.318 | ff_cold | 0.0778 | met | extracted gmcell, banks and bias | CI, e064882 |
+| trim_range_down | <= 0.76 | 0.7579 | ff_cold | 0.00214 | met | extracted gmcell, banks and bias | CI, e064882 |
+| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.0131 | met | extracted gmcell, banks and bias | CI, e064882 |
+| buffer_headroom | >= 0.45 | 0.606 V | ss_hot_lowres | 0.156 | met | extracted gmcell, banks and bias | CI, e064882 |
+| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell and bias | CI, e064882 |
+| cell_current | >= 55 <= 170 | 67.79 uA | ss_cold | 12.8 | met | extracted gmcell and bias | CI, e064882 |
+| tail_headroom_cm_range | >= 0.2 | 0.21 V | ss_cold | 0.01 | met | extracted gmcell and bias | CI, e064882 |
+| gm_rout | >= 400 | 1730 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell and bias | CI, e064882 |
+| bank_code0 | >= 5.2 <= 6.8 | 6.588 pF | ss_hot | 0.212 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_code3 | >= 6.9 <= 9 | 8.754 pF | ss_hot | 0.246 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_code7 | >= 9.2 <= 12 | 11.64 pF | ss_hot | 0.36 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_step_down | >= 0.74 <= 0.77 | 0.7603 | ff_cold | 0.00968 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_step_up | >= 1.3 <= 1.35 | 1.32 | ff_cold | 0.02 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_q | >= 100 | 149.1 | ss_hot | 49.1 | met | extracted gmcell, banks and bias | CI, e064882 |
+| buffer_gain | >= -0.3 <= 0 | -0.03593 dB | ff_cold | 0.0359 | met | extracted bias | CI, e064882 |
+| buffer_bandwidth | >= 20 | 52.6 MHz | ss_hot | 32.6 | met | extracted bias | CI, e064882 |
+| buffer_headroom_peak | >= 0.45 | 0.5252 V | ss_hot_lowres | 0.0752 | met | extracted bias | CI, e064882 |
+| buffer_headroom_peak_mismatch | >= 0.45 | 0.5019 V | ss_hot_lowres sample 2 | 0.0519 | met | extracted bias | CI, e064882 |
+| start_clear | <= 0.3 | 0.03483 V | ff_cold | 0.265 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_mismatch | >= 40 | 57.16 dB | ss_cold sample 7 | 17.2 | met | extracted gmcell, banks and bias | CI, e064882 |
+| cm_gain_1mhz | <= -6 | -26.2 dB | ss_cold | 20.2 | met | extracted gmcell, banks and bias | CI, e064882 |
+| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell, banks and bias | CI, e064882 |
+| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | schematic | CI, e064882 |
+| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, e064882 |
+| levelup_delay | <= 20 | 10.36 ns | ss_hot | 9.64 | met | schematic | CI, e064882 |
+| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, e064882 |
+| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | schematic | CI, e064882 |
+| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, e064882 |
+| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, e064882 |
+| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, e064882 |
+| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, e064882 |
+| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | schematic | CI, e064882 |
+| fc_trim_boundary | >= 1.84 <= 2.16 | 1.863 MHz | ss_hot cscale=1.026 | 0.0232 | met | extracted gmcell, banks and bias | CI, e064882 |
+| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.026 | 0 | met | extracted gmcell, banks and bias | CI, e064882 |
+| tail_headroom | >= 0.3 | 0.3284 V | ss_cold | 0.0284 | met | extracted gmcell, banks and bias | CI, e064882 |
+| tail_headroom_mismatch | >= 0.3 | 0.306 V | ss_cold sample 7 | 0.00603 | met | extracted gmcell, banks and bias | CI, e064882 |
+| buffer_headroom_mismatch | >= 0.45 | 0.5947 V | ss_hot_lowres sample 1 | 0.145 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_signal_path | >= -1 <= 1 | -0.152 dB | ss_hot | 0.848 | met | extracted gmcell, banks and bias | CI, e064882 |
+| noise_signal_path | >= -1 <= 1 | -0.152 dB | ss_hot | 0.848 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bias_ok_rise_vdd | <= 3 | 0.8365 V | ss_cold | 2.16 | met | extracted bias | CI, e064882 |
+| bias_ok_fall_vdd | <= 3 | 0.6634 V | ff_cold | 2.34 | met | extracted bias | CI, e064882 |
+| model_fc_code0 | <= 3 | 0.1727 % | ss_hot | 2.83 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| model_fc_code7 | <= 3 | 0.1416 % | ss_hot | 2.86 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| model_fc_range1 | <= 3 | 0.5165 % | ss_hot_lowres | 2.48 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| model_dc_gain | >= -0.5 <= 0.5 | -0.09614 dB | ss_hot_lowres | 0.404 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| model_dc_gain_match | <= 0.1 | 0.003055 dB | ss_cold | 0.0969 | met | model and extracted gmcell, banks and bias | CI, e064882 |
+| fc_range1 | >= 0.92 <= 1.08 | 0.9491 MHz | ss_hot | 0.0291 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_ratio | >= 1.97 <= 2.03 | 2.01 | ss_hot | 0.0203 | met | extracted gmcell, banks and bias | CI, e064882 |
+| dc_gain_range1 | >= -0.5 <= 0.5 | -0.09612 dB | ss_hot_lowres | 0.404 | met | extracted gmcell, banks and bias | CI, e064882 |
+| atten_5mhz_range1 | >= 45 | 69.57 dB | ss_hot_lowres | 24.6 | met | extracted gmcell, banks and bias | CI, e064882 |
+| fc_trim_boundary_range1 | >= 0.92 <= 1.08 | 0.9262 MHz | ss_hot cscale=1.026 | 0.00625 | met | extracted gmcell, banks and bias | CI, e064882 |
+| gain_sigma_500k_range1 | <= 0.3 (sigma of 10) | 0.03205 dB | tt, sigma of 10 samples | 0.268 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_range1 | >= 40 | 74.75 dB | ff_cold range=1 | 34.7 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_range1_mismatch | >= 40 | 61.26 dB | ss_cold range=1 sample 4 | 21.3 | met | extracted gmcell, banks and bias | CI, e064882 |
+| psrr_signal_path_range1 | >= -1 <= 1 | -0.1599 dB | ss_hot range=1 | 0.84 | met | extracted gmcell, banks and bias | CI, e064882 |
+| thd_range1 | <= -38 | -60.33 dBc | ss_cold range=1 | 22.3 | met | extracted gmcell, banks and bias | CI, e064882 |
+| power_range1 | reported | 4.534 to 4.534 mW | tt range=1 |  | reported | extracted gmcell, banks and bias | CI, e064882 |
+| bank_range_ratio_code0 | >= 1.98 <= 2.02 | 1.991 | ss_hot_lowres | 0.0114 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_range_ratio_code3 | >= 1.98 <= 2.02 | 1.998 | ss_hot_lowres | 0.018 | met | extracted gmcell, banks and bias | CI, e064882 |
+| bank_range_ratio_code7 | >= 1.98 <= 2.02 | 2.004 | ff_cold | 0.0162 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_gain_up | >= -0.5 <= 0.5 | -0.1008 dB | ss_hot_lowres | 0.399 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_gain_down | >= -0.5 <= 0.5 | -0.0998 dB | ss_hot_lowres | 0.4 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_settle_up | <= 10 | 1.198 us | ss_hot | 8.8 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_settle_down | <= 10 | 0.6495 us | ss_hot | 9.35 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_cm_excursion_up | <= 150 | 86.96 mV | ss_hot_lowres | 63 | met | extracted gmcell, banks and bias | CI, e064882 |
+| range_cm_excursion_down | <= 150 | 92.41 mV | ff_cold | 57.6 | met | extracted gmcell, banks and bias | CI, e064882 |
+| noise_range1 | <= 300 | 100.8 uV | tt range=1 | 199 | met (stretch) | extracted gmcell, banks and bias | CI, e064882 |
+| noise_signal_path_range1 | >= -1 <= 1 | -0.07903 dB | tt range=1 | 0.921 | met | extracted gmcell, banks and bias | CI, e064882 |
 
 ## Drawn cells
 
