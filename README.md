@@ -52,8 +52,8 @@ in circuits, one in the logic) caught, and each drawn cell's own configuration
 (signoff/gmcell.toml, signoff/capbank_c1.toml, signoff/capbank_cl.toml,
 signoff/capbank_c3.toml, signoff/bias.toml) with drc, lvs, pex, its row and,
 where it has one, its planted fault. signoff/pending is empty. The whole of
-.ci/run (504 tests passed) took WALLS s of wall time on 8 cores and
-0 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME);
+.ci/run (504 tests passed) took 1669 s of wall time on 8 cores and
+181 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME);
 doc/ci_time.md gives the CPU time of each bench. The commits after e064882
 change only documents and the pictures that they show.
 
