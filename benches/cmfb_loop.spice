@@ -99,9 +99,7 @@ Xwn5n n5n 0 cparasitic c=15f
 
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture code=0 powered=1
 
-.option method=gear
-* The default solver stays here. With KLU the operating point at ff_cold failed
-* every gmin and source step, and the pseudo-transient one left the loops dead.
+.option method=gear klu
 
 * At code 0 every range unit line is low at both ranges. Without this hint gmin
 * and source stepping failed at tt with the and gates in, and each operating

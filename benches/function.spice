@@ -10,7 +10,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 
 .control
 save v(inp) v(inn) v(outp) v(outn)
-tran 10n 30u 0 10n
+tran 10n 30u 0 50n
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 meas tran in_pp pp vin from=20u to=30u

@@ -475,6 +475,30 @@ Failures met while the first circuit was brought up, with their cause and fix.
   corners (vn_uvrms 126.623 uV at tt, 116.224 at ss_cold), and the bench takes
   about 42 s of CPU time in all.
 
+## CI time with the sampler rows
+
+The run of e064882 took 181 CPU-minutes, and the sampler rows add about 15.
+Most of a whole-filter AC run is its operating point (about 5 s of dynamic
+gmin stepping at tt), and most of a transient run is its forced step limit.
+
+- cmfb_loop solves 30 operating points a corner. With KLU it now converges at
+  every corner, where before the looser pivot threshold it failed at ff_cold,
+  and every margin came out the same to 0.001 deg. A corner takes 139 to 191 s
+  of CPU time against 200 to 287 s with the default solver.
+- psrr solved its operating point twice a run, once for the ripple and once,
+  after a reset, for the signal gain. The signal gain is bounded only in the
+  runs without mismatch, so it now has runs of its own (`signal = 1`), and the
+  80 ripple runs solve one operating point each. The figures at tt came out
+  the same to six digits.
+- function forced a 10 ns step over 30 us. With 50 ns (100 points a period of
+  the tone) a run takes 35 s of CPU time against 58 s, and the gain moves by
+  at most 0.004 dB at any corner or input common mode.
+- Nodesets taken from a first operating point cut a later one from about 5 s
+  to 1 s, because ngspice reads an included file again at every reset. This
+  was tried on ac_trim and dropped: every trim code flips the level shifter
+  latches and the gates, Newton from the old nodesets then failed on the
+  gates' stacked devices, and gmin stepping from there made the passes slower.
+
 ## Open points of the first cut
 
 - vcm reaches 1.59 V at ss_hot_lowres against the 1.6 V row.
