@@ -483,8 +483,8 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 
 - cmfb_loop solves 30 operating points a corner. With KLU it now converges at
   every corner, where before the looser pivot threshold it failed at ff_cold,
-  and every margin came out the same to 0.001 deg. A corner takes 139 to 191 s
-  of CPU time against 200 to 287 s with the default solver.
+  and every margin came out the same to 0.001 deg. A corner takes 122 to 225 s
+  of CPU time, and ff_cold took 191 s against 287 s with the default solver.
 - psrr solved its operating point twice a run, once for the ripple and once,
   after a reset, for the signal gain. The signal gain is bounded only in the
   runs without mismatch, so it now has runs of its own (`signal = 1`), and the
