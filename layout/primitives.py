@@ -263,3 +263,31 @@ class Drawing:
         bbox = self.top.dbbox()
         print(f"{self.name} {bbox.width():.2f} x {bbox.height():.2f} um -> {path}")
         return path
+
+
+# ISOLATION BOX
+RING = 1.05          # the isolbox's n-well ring
+RING_MIDDLE = 0.54   # centre of its contact ring, out from the inner edge
+
+
+def isolation_box(draw, x0, y0, x1, y1):
+    """The kit's isolbox (nBuLay, n-well ring and its contacts) around the p-well x0..x1, y0..y1.
+
+    Returns the centre line of the ring's Metal1 as (left, bottom, right, top).
+    """
+    x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+    params = {"l": f"{x1 - x0 + 2 * RING:.3f}u", "w": f"{y1 - y0 + 2 * RING:.3f}u", "cont_ring": "O"}
+    cell = draw.layout.create_cell("isolbox", "SG13_dev", params)
+
+    # The PCell's own pin and its text would name the ring's net in the
+    # extraction, so only its drawn layers are copied into the top cell.
+    shift = db.DCplxTrans(db.DVector(x0, y0))
+    for index in draw.layout.layer_indexes():
+        info = draw.layout.get_info(index)
+        if info.datatype == 2 or (info.layer, info.datatype) == LAYERS["TEXT"]:
+            continue
+        for shape in cell.shapes(index).each():
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                draw.top.shapes(index).insert(shape.dpolygon.transformed(shift))
+    draw.layout.delete_cell(cell.cell_index())
+    return x0 - RING_MIDDLE, y0 - RING_MIDDLE, x1 + RING_MIDDLE, y1 + RING_MIDDLE

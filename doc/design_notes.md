@@ -482,3 +482,54 @@ Failures met while the first circuit was brought up, with their cause and fix.
   the static error of the proportional CMFB.
 - levelup holds its output low without VDDD through a divider of six PMOS diodes,
   which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+
+## Isolated NMOS test cell
+
+The buffer's NMOS follower needs its bulk on its own source, which on this
+process means an sg13_hv_nmos in the isolation box. The test cell isonmos
+(layout/isonmos.py, cells/isonmos.spice, signoff/isonmos.toml) holds one
+follower (w 10 um in two fingers, L 0.45 um) in such a box. It is drawn as
+follows:
+
+- The box is the kit's isolbox PCell, sized by `isolation_box` at the end of
+  layout/primitives.py. It draws nBuLay (32/0) under the inner p-well, an
+  n-well ring 1.05 um wide with an N+ Activ ring and a ring of contacts on
+  Metal1, and Recog.diode (99/31) over the ring. Only its drawn layers are
+  copied into the top cell, because its Activ.pin and its "isolbox" text would
+  otherwise name the ring's net in the extraction.
+- The inner p-well is tied by a ptap1 0.6 um beside the device's source
+  diffusion and strapped to the source track. Magic grows its p-well from each
+  diffusion and closes gaps below about 0.8 um, so a tie further away would
+  leave the device's bulk on a p-well island of its own.
+- The ring goes to vdd through a Via1 on its top side, and a ptap strip on vss
+  lies 1.5 um below the ring's outer edge. There is 1.0 um from the ring's
+  inner edge to any diffusion.
+
+Magic reads nBuLay as dnwell, and its substrate rule takes out every region
+under dnwell, so the p-well inside the ring is a net of its own. It extracted
+the two fingers as sg13_hv_nmos with the bulk on out, the source net, and no
+device for the junctions of the ring and nBuLay to the p-well and the
+substrate. The schematic is therefore the single NMOS with its bulk on its
+source, and vdd and vss are ports with no device on vss. `signoff run
+signoff/isonmos.toml` passed drc, lvs, pex and its row (run folder
+build/signoff/isonmos, area 99.1 um2 for a 7.50 x 13.21 um cell).
+
+The cell's row holds the follower at 50 uA with its drain and ring 1.0 V
+above its source, and reads the change of Vgs as the source rises from 0.5 to
+1.8 V:
+
+| Corner | Vgs at 0.5 V (V) | Shift, isolated (mV) | Shift, bulk on vss (mV) |
+|---|---|---|---|
+| tt | 0.779 | 0.0 | 193.6 |
+| ss_hot | 0.823 | 0.0 | 208.6 |
+| ff_cold | 0.718 | 0.0 | 183.8 |
+
+The bulk-on-vss column is a kit NMOS of the same size in the same deck. The
+row bounds the isolated shift at +/-20 mV.
+
+- The first bench held the drain at vdd, so Vds fell by 1.3 V over the sweep
+  and DIBL alone moved Vgs by 28.7 mV at tt, close to any useful bound. The
+  drain and the ring now follow the source, up to vdd.
+- `.dc vin 0 {vdd} 5m` inside the control block was refused (parameters are
+  not expanded there), and signoff then refused a deck that never used
+  {vdd}. The sweep stops at 3.6 V and {vdd} caps the drain's source.
