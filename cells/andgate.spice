@@ -34,16 +34,4 @@ XM20 syb_drive syb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.25p ad=0.25p ps
 XM21 yb syb_drive vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u ; 0.15 pF of clamp gates and wire
 XM22 yb syb_drive vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=1p ad=1p ps=5u pd=5u ; releases the clamps first
 
-* WIRE LOADS
-Xw1 n vss cparasitic c=3f
-Xw2 nb vss cparasitic c=2f
-Xw3 mid vss cparasitic c=1f
-Xw4 sy vss cparasitic c=2f
-Xw5 syb vss cparasitic c=2f
-Xw6 sy_drive vss cparasitic c=3f
-Xw7 syb_drive vss cparasitic c=2f
-Xw8 sy_stack vss cparasitic c=1f
-Xw9 syb_stack vss cparasitic c=1f
-Xw10 y vss cparasitic c=5f ; feedback run to the clamp side
-Xw11 yb vss cparasitic c=5f ; feedback run to the switch side
 .ends andgate

@@ -532,4 +532,61 @@ row bounds the isolated shift at +/-20 mV.
   drain and the ring now follow the source, up to vdd.
 - `.dc vin 0 {vdd} 5m` inside the control block was refused (parameters are
   not expanded there), and signoff then refused a deck that never used
-  {vdd}. The sweep stops at 3.6 V and {vdd} caps the drain's source.
+  {vdd}. The sweep now stops at 3.6 V, and {vdd} caps the drain voltage.
+
+## Drawn AND gate
+
+The andgate is drawn by layout/andgate.py as two rows on the primitives'
+mos_row, NMOS over a ptap strip and PMOS in one n-well over an ntap strip,
+with Metal2 tracks and one Metal3 column a net. The circuit and its sizes are
+those of cells/andgate.spice, which lost its wire loads; devices of equal
+width share diffusion where their nets allow (the NAND stack with XM9, the
+four weak NOR pull-ups in one island of L 2 um). The cell is 24.76 x 28.41 um
+(703.4 um2, 64.5 fF of wiring capacitance). `signoff run
+signoff/andgate.toml` passed drc, lvs, pex and both rows (run folder
+build/signoff/andgate), and `make rules` reports zero on its GDS.
+
+The cell's bench drives range with 1 ns edges and the trim bit high, with
+bit 2's loads (0.8 pF on y, 0.15 pF on yb). Dead time is taken with 0.4 V as
+the gate voltage below which both the switch and the clamp are off:
+
+| Corner | Dead time, range up (ns) | Dead time, range down (ns) | Delay up / down (ns) |
+|---|---|---|---|
+| tt, extracted | 2.96 | 2.98 | 4.31 / 1.94 |
+| ss_hot, extracted | 4.85 | 4.90 | 6.93 / 2.89 |
+| ff_cold, extracted | 2.00 | 2.01 | 2.94 / 1.42 |
+| tt, schematic | 1.99 | 1.27 | 2.90 / 1.76 |
+| ss_hot, schematic | 3.25 | 2.10 | 4.65 / 2.62 |
+| ff_cold, schematic | 1.35 | 0.86 | 1.99 / 1.30 |
+
+The rows ask for at least 0.5 ns in both directions. The extracted gate is
+slower than its schematic without wire loads, and its wiring lengthens the
+dead time.
+
+In the filter at tt, with the other drawn blocks extracted in both runs:
+
+| Figure at tt | Extracted andgate | Schematic andgate |
+|---|---|---|
+| range_step cm_excursion_up_mv | 54.52 | 55.38 |
+| range_step cm_excursion_down_mv | 76.40 | 76.55 |
+| range_step settle_up_us / settle_down_us | 0.926 / 0.517 | 0.930 / 0.519 |
+| range_step gain_up_db / gain_down_db | -0.0581 / -0.0576 | -0.0581 / -0.0576 |
+| capbank c_code0_pf / c_code3_pf / c_code7_pf | 6.0622 / 8.0187 / 10.627 | 6.0629 / 8.0187 / 10.627 |
+| capbank range_ratio_code0 / code3 / code7 | 2.0003 / 2.0012 / 2.0009 | 2.0001 / 2.0012 / 2.0009 |
+| capbank bank_esr_range1_code7_ohm | 14.624 | 14.624 |
+
+The schematic column comes from a copy of signoff/alrif.toml without the
+andgate's cell entry, so only the gate differs between the two runs. With
+`--schematic` (every drawn block on its schematic) range_step stopped with
+"timestep too small" at the en edge (2.005 us, on xdut.en_hv), the knife edge
+met when the bias was drawn. capbank ran, but its banks then lack the strays
+that their fixed parts are sized against, so bank_step_down (0.716),
+bank_step_up (1.374) and bank_range_ratio_code0 (2.075) missed there, as
+expected of the schematic banks, while every capbank row was met with the
+drawn blocks.
+
+- The first drawing gave every net its own track level, 41 levels in all, and
+  the cell was 24.76 x 40.41 um (1000.6 um2). It passed drc and lvs at once.
+  Nets whose tracks do not overlap now share a level and each net's column
+  sits over its own devices, which leaves 21 levels and 703.4 um2, and
+  shortens the dead time at tt from 3.60 to 2.96 ns (range up).
