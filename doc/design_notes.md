@@ -506,3 +506,111 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
   the static error of the proportional CMFB.
 - levelup holds its output low without VDDD through a divider of six PMOS diodes,
   which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+
+## Isolated NMOS test cell
+
+The buffer's NMOS follower needs its bulk on its own source, which on this
+process means an sg13_hv_nmos in the isolation box. The test cell isonmos
+(layout/isonmos.py, cells/isonmos.spice, signoff/isonmos.toml) holds one
+follower (w 10 um in two fingers, L 0.45 um) in such a box. It is drawn as
+follows:
+
+- The box is the kit's isolbox PCell, sized by `isolation_box` at the end of
+  layout/primitives.py. It draws nBuLay (32/0) under the inner p-well, an
+  n-well ring 1.05 um wide with an N+ Activ ring and a ring of contacts on
+  Metal1, and Recog.diode (99/31) over the ring. Only its drawn layers are
+  copied into the top cell, because its Activ.pin and its "isolbox" text would
+  otherwise name the ring's net in the extraction.
+- The inner p-well is tied by a ptap1 0.6 um beside the device's source
+  diffusion and strapped to the source track. Magic grows its p-well from each
+  diffusion and closes gaps below about 0.8 um, so a tie further away would
+  leave the device's bulk on a p-well island of its own.
+- The ring goes to vdd through a Via1 on its top side, and a ptap strip on vss
+  lies 1.5 um below the ring's outer edge. There is 1.0 um from the ring's
+  inner edge to any diffusion.
+
+Magic reads nBuLay as dnwell, and its substrate rule takes out every region
+under dnwell, so the p-well inside the ring is a net of its own. It extracted
+the two fingers as sg13_hv_nmos with the bulk on out, the source net, and no
+device for the junctions of the ring and nBuLay to the p-well and the
+substrate. The schematic is therefore the single NMOS with its bulk on its
+source, and vdd and vss are ports with no device on vss. `signoff run
+signoff/isonmos.toml` passed drc, lvs, pex and its row (run folder
+build/signoff/isonmos, area 99.1 um2 for a 7.50 x 13.21 um cell).
+
+The cell's row holds the follower at 50 uA with its drain and ring 1.0 V
+above its source, and reads the change of Vgs as the source rises from 0.5 to
+1.8 V:
+
+| Corner | Vgs at 0.5 V (V) | Shift, isolated (mV) | Shift, bulk on vss (mV) |
+|---|---|---|---|
+| tt | 0.779 | 0.0 | 193.6 |
+| ss_hot | 0.823 | 0.0 | 208.6 |
+| ff_cold | 0.718 | 0.0 | 183.8 |
+
+The bulk-on-vss column is a kit NMOS of the same size in the same deck. The
+row bounds the isolated shift at +/-20 mV.
+
+- The first bench held the drain at vdd, so Vds fell by 1.3 V over the sweep
+  and DIBL alone moved Vgs by 28.7 mV at tt, close to any useful bound. The
+  drain and the ring now follow the source, up to vdd.
+- `.dc vin 0 {vdd} 5m` inside the control block was refused (parameters are
+  not expanded there), and signoff then refused a deck that never used
+  {vdd}. The sweep now stops at 3.6 V, and {vdd} caps the drain voltage.
+
+## Drawn AND gate
+
+The andgate is drawn by layout/andgate.py as two rows on the primitives'
+mos_row, NMOS over a ptap strip and PMOS in one n-well over an ntap strip,
+with Metal2 tracks and one Metal3 column a net. The circuit and its sizes are
+those of cells/andgate.spice, which lost its wire loads; devices of equal
+width share diffusion where their nets allow (the NAND stack with XM9, the
+four weak NOR pull-ups in one island of L 2 um). The cell is 24.76 x 28.41 um
+(703.4 um2, 64.5 fF of wiring capacitance). `signoff run
+signoff/andgate.toml` passed drc, lvs, pex and both rows (run folder
+build/signoff/andgate), and `make rules` reports zero on its GDS.
+
+The cell's bench drives range with 1 ns edges and the trim bit high, with
+bit 2's loads (0.8 pF on y, 0.15 pF on yb). Dead time is taken with 0.4 V as
+the gate voltage below which both the switch and the clamp are off:
+
+| Corner | Dead time, range up (ns) | Dead time, range down (ns) | Delay up / down (ns) |
+|---|---|---|---|
+| tt, extracted | 2.96 | 2.98 | 4.31 / 1.94 |
+| ss_hot, extracted | 4.85 | 4.90 | 6.93 / 2.89 |
+| ff_cold, extracted | 2.00 | 2.01 | 2.94 / 1.42 |
+| tt, schematic | 1.99 | 1.27 | 2.90 / 1.76 |
+| ss_hot, schematic | 3.25 | 2.10 | 4.65 / 2.62 |
+| ff_cold, schematic | 1.35 | 0.86 | 1.99 / 1.30 |
+
+The rows ask for at least 0.5 ns in both directions. The extracted gate is
+slower than its schematic without wire loads, and its wiring lengthens the
+dead time.
+
+In the filter at tt, with the other drawn blocks extracted in both runs:
+
+| Figure at tt | Extracted andgate | Schematic andgate |
+|---|---|---|
+| range_step cm_excursion_up_mv | 54.52 | 55.38 |
+| range_step cm_excursion_down_mv | 76.40 | 76.55 |
+| range_step settle_up_us / settle_down_us | 0.926 / 0.517 | 0.930 / 0.519 |
+| range_step gain_up_db / gain_down_db | -0.0581 / -0.0576 | -0.0581 / -0.0576 |
+| capbank c_code0_pf / c_code3_pf / c_code7_pf | 6.0622 / 8.0187 / 10.627 | 6.0629 / 8.0187 / 10.627 |
+| capbank range_ratio_code0 / code3 / code7 | 2.0003 / 2.0012 / 2.0009 | 2.0001 / 2.0012 / 2.0009 |
+| capbank bank_esr_range1_code7_ohm | 14.624 | 14.624 |
+
+The schematic column comes from a copy of signoff/alrif.toml without the
+andgate's cell entry, so only the gate differs between the two runs. With
+`--schematic` (every drawn block on its schematic) range_step stopped with
+"timestep too small" at the en edge (2.005 us, on xdut.en_hv), the knife edge
+met when the bias was drawn. capbank ran, but its banks then lack the strays
+that their fixed parts are sized against, so bank_step_down (0.716),
+bank_step_up (1.374) and bank_range_ratio_code0 (2.075) missed there, as
+expected of the schematic banks, while every capbank row was met with the
+drawn blocks.
+
+- The first drawing gave every net its own track level, 41 levels in all, and
+  the cell was 24.76 x 40.41 um (1000.6 um2). It passed drc and lvs at once.
+  Nets whose tracks do not overlap now share a level and each net's column
+  sits over its own devices, which leaves 21 levels and 703.4 um2, and
+  shortens the dead time at tt from 3.60 to 2.96 ns (range up).
