@@ -79,6 +79,9 @@ class Finger:
         )
         return scope, self.model.lower(), self.gate, self.bulk, frozenset((self.drain, self.source)), fixed
 
+    def is_dummy(self):
+        return len({self.drain, self.gate, self.source, self.bulk}) == 1
+
     def fingers(self):
         return self.values.get("ng") or 1.0
 
@@ -102,6 +105,9 @@ class Finger:
 
 
 # MERGE
+# A dummy has all four terminals on one supply net, carries no current and
+# adds no capacitance between nets, so it is left out of the simulated netlist,
+# where it would only cost model evaluations.
 def merge(lines, source="netlist"):
     entries = []
     groups = {}
@@ -124,11 +130,14 @@ def merge(lines, source="netlist"):
 
     merged = []
     for statement, finger, members in entries:
+        if finger is not None and finger.is_dummy():
+            continue
         if finger is None or len(members) == 1:
             merged.extend(line if line.endswith("\n") else line + "\n" for line in statement)
         elif finger is members[0]:
             merged.append(finger.merged(members))
-    return merged, sum(1 for entry in entries if entry[1]), len(groups)
+    dummies = sum(1 for members in groups.values() if members[0].is_dummy())
+    return merged, sum(1 for entry in entries if entry[1]), len(groups) - dummies, dummies
 
 
 # PROBE COPY
@@ -218,7 +227,7 @@ def main(argv=None):
             lines = handle.readlines()
         if not any(line.strip() for line in lines):
             raise NetlistError(f"{args.input}: empty")
-        merged, fingers, devices = merge(lines, args.input)
+        merged, fingers, devices, dummies = merge(lines, args.input)
         probe = probe_copy(merged, args.split, args.input) if args.probe else None
         with open(args.output, "w") as handle:
             handle.writelines(merged)
@@ -229,7 +238,7 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    print(f"{args.input}: {fingers} fingers, {devices} devices", file=sys.stderr)
+    print(f"{args.input}: {fingers} fingers, {devices} devices, {dummies} dummies left out", file=sys.stderr)
     if probe:
         print(f"{args.probe}: mirror gates on {args.split}_gate", file=sys.stderr)
     return 0

@@ -55,6 +55,14 @@ def test_two_fingers(tmp_path, cases):
     assert side(found["X0"], "d") == pytest.approx((0.76e-12, 4.76e-6))
 
 
+def test_dummies_left_out(tmp_path, cases):
+    # X0 and X3 have every terminal on vss. X4 has its bulk on another net, so
+    # it puts junction capacitance on d and stays.
+    found = devices(merged(tmp_path, cases, "fingers_dummy.spice"))
+    assert list(found) == ["X1", "X4"]
+    assert found["X1"][1]["ng"] == 2
+
+
 def test_order_of_fingers(tmp_path, cases):
     lines = (cases / "fingers_pair.spice").read_text().splitlines(keepends=True)
     (tmp_path / "swapped.spice").write_text("".join(lines[:2] + [lines[3], lines[2]] + lines[4:]))

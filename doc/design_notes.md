@@ -493,6 +493,10 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - function forced a 10 ns step over 30 us. With 50 ns (100 points a period of
   the tone) a run takes 35 s of CPU time against 58 s, and the gain moves by
   at most 0.004 dB at any corner or input common mode.
+- The merged netlists leave out the dummies (every terminal on vdd or vss):
+  three in each gmcell and two in the bias, 38 of about 630 devices in the
+  filter, which carry no current and only cost model evaluations. The gmcell
+  and bias configurations pass lvs and pex with them left out.
 - Nodesets taken from a first operating point cut a later one from about 5 s
   to 1 s, because ngspice reads an included file again at every reset. This
   was tried on ac_trim and dropped: every trim code flips the level shifter
