@@ -32,8 +32,8 @@ signoff: extracted
 # gate finger; the filter simulates the netlist with parallel fingers merged,
 # which signoff's lvs and pex hold to the layout.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN ?= gmcell capbank_c1 capbank_cl capbank_c3 bias
-SCRIPTS ?= gmcell capbank bias
+DRAWN ?= gmcell capbank_c1 capbank_cl capbank_c3 bias levelup leveldown
+SCRIPTS ?= gmcell capbank bias levelshift
 
 # layout/capbank.py also types out the banks' schematic cells from their table
 # of sizes, so a change of the table moves the LVS reference and the layout
@@ -58,6 +58,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py gmcell gmcell
 	$(PYTHON_EXE) layout/layout_png.py capbank capbank_c1 capbank_cl capbank_c3
 	$(PYTHON_EXE) layout/layout_png.py bias bias
+	$(PYTHON_EXE) layout/layout_png.py levelshift levelup leveldown
 
 # OWN RULE CHECKS
 rules:

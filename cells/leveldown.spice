@@ -11,8 +11,4 @@ XM4 stack vdd vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u
 * OUTPUT INVERTER
 XM5 out out_n vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u pd=5u ; 1.08 V gate drive, 10 fF load
 XM6 out out_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; 10 fF load at 1.08 V
-
-* WIRE LOADS
-Xw1 out_n vss cparasitic c=3f
-Xw2 stack vss cparasitic c=2f
 .ends leveldown

@@ -35,16 +35,4 @@ XM19 outb_drive inb_hv vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 as=1p ad=1p ps=5u p
 XM20 outb_drive inb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; predriver, fanout 5
 XM21 outb outb_drive vdd vdd sg13_hv_pmos w=10u l=0.4u ng=2 as=5p ad=5p ps=21u pd=21u ; 2 pF below 20 ns at ss_hot
 XM22 outb outb_drive vss vss sg13_hv_nmos w=4u l=0.45u ng=1 as=2p ad=2p ps=9u pd=9u ; 2 pF below 20 ns at ss_hot
-
-* WIRE LOADS
-Xw1 inb vss cparasitic c=3f
-Xw2 inb_hv vss cparasitic c=5f
-Xw3 in_hv vss cparasitic c=5f
-Xw4 out_drive vss cparasitic c=3f
-Xw5 outb_drive vss cparasitic c=3f
-Xw6 reset_bias vss cparasitic c=3f
-Xw7 bias1 vss cparasitic c=2f
-Xw8 bias3 vss cparasitic c=2f
-Xw9 bias4 vss cparasitic c=2f
-Xw10 bias5 vss cparasitic c=2f
 .ends levelup
