@@ -64,8 +64,8 @@ n_islands = [
     (["out", "vss", "outb"], ["out_drive", "outb_drive"], 4, 0.45),                # XM18, XM22
 ]
 n_row = nmos_block(up, -TAP_UP, TAP_UP, 0.0, n_islands,
-                   ["in", "inb", "inb_hv", "in_hv", "reset_bias", "out_drive", "outb_drive"],
-                   ["vss", "inb", "inb_hv", "in_hv", "in", "out_drive", "outb_drive", "out", "outb"])
+                   ["in_hv", "out_drive", "in", "inb", "inb_hv", "outb_drive", "reset_bias"],
+                   ["inb", "in_hv", "vss", "inb_hv", "out_drive", "in", "outb_drive", "out", "outb"])
 
 # PMOS WELL ON VDD
 P_LEFT = -7.5
@@ -74,11 +74,11 @@ p_islands = [
     (["out_drive", "vdd", "outb_drive"], ["in_hv", "inb_hv"], 2, 0.4),             # XM15, XM19
     (["vdd", "out", "vdd", "outb", "vdd"], ["out_drive"] * 2 + ["outb_drive"] * 2, 5, 0.4),  # XM17, XM21
 ]
-below_p = ["in_hv", "inb_hv", "out_drive", "outb_drive"]
+below_p = ["in_hv", "out_drive", "outb_drive", "inb_hv"]
 well_base = n_row.top + 2.0
 p_y0 = well_base + 1.0 + 1.0 + 0.3 + bottom_for(below_p)
 p_row = up.mos_row("p", p_islands, p_y0, below_p,
-                   ["vdd", "inb_hv", "in_hv", "out_drive", "outb_drive", "out", "outb"], x=P_LEFT, min_stripe=0.25)
+                   ["inb_hv", "vdd", "in_hv", "out_drive", "outb_drive", "out", "outb"], x=P_LEFT, min_stripe=0.25)
 ntap = up.ntap_strip(p_row.x0, p_row.x1, well_base + 1.0)
 well_top = p_y0 + 5 + 0.62
 up.box("NWell", p_row.x0 - 0.8, well_base, p_row.x1 + 0.8, well_top)
@@ -128,7 +128,7 @@ up.column("vss", EDGE_UP, [n_row.tap, n_row.above["vss"], d3.below["vss"], d3.ab
 up.column("inb", -9.0, [n_row.above["inb"], n_row.below["inb"], in_row.above["inb"]])
 up.column("in", -8.0, [n_row.below["in"], n_row.above["in"], in_row.below["in"]])
 up.column("in_hv", -6.0, [n_row.above["in_hv"], n_row.below["in_hv"], p_row.below["in_hv"], p_row.above["in_hv"]])
-up.column("inb_hv", -5.0, [n_row.above["inb_hv"], n_row.below["inb_hv"], p_row.below["inb_hv"],
+up.column("inb_hv", 1.0, [n_row.above["inb_hv"], n_row.below["inb_hv"], p_row.below["inb_hv"],
                            p_row.above["inb_hv"]])
 up.column("out_drive", 7.5, [n_row.above["out_drive"], n_row.below["out_drive"], p_row.below["out_drive"],
                              p_row.above["out_drive"]])

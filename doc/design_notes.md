@@ -482,3 +482,35 @@ Failures met while the first circuit was brought up, with their cause and fix.
   the static error of the proportional CMFB.
 - levelup holds its output low without VDDD through a divider of six PMOS diodes,
   which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+
+## Drawn level shifters
+
+- levelup (31.6 x 46.1 um, 1455 um2) and leveldown (9.6 x 19.6 um, 188 um2)
+  are drawn by layout/levelshift.py. Each diode of levelup's reset divider has
+  its bulk on its own source, so each sits in a well of its own with an ntap
+  strapped to the source. Wells on different nets need 1.8 um of p-well between
+  them (NW.b1), and the six 10 um diodes in three rows of two set the cell's
+  width.
+- With the first track order the extracted levelup did not reset without VDDD
+  at ss_cold: up_off_v was 3 V against 0.3 V, with 9.9 uA of static current.
+  The in_hv and inb_hv tracks were neighbours in three groups and their columns
+  stood 1 um apart, which gave 5.4 fF between the latch nodes. As in_hv began
+  to fall, inb_hv followed it down and XM6 held in_hv up. The tracks are now
+  ordered so that in_hv and inb_hv are never neighbours (a vss or vdd track
+  lies between them where their spans overlap), and their columns stand 7 um
+  apart. The coupling is 1.3 fF, and at ss_cold in_hv falls at 722 ns, 22 ns
+  after VDDD reaches zero.
+- The reset at ss_cold has little margin. The fall of in kicks reset_bias down
+  through XM14's gate overlap (0.99 to 0.92 V by 690 ns), and the divider's
+  picoamps do not restore it within the bench. 1 fF added from in to
+  reset_bias in the same deck made the reset fail again. The schematic, which
+  no longer has wire loads, fails the same row at ss_cold (up_off_v 3 V), so
+  `--schematic` is no reference for levelup_off there. The schematic with the
+  old wire loads passed.
+- In the filter's levelshift bench at tt the drawn levelup has 6.9 ns of delay
+  into 2 pF against 5.6 ns on the schematic, and 12.4 ns at ss_hot. The input
+  capacitance that logic_flow reads went from 8.0 to 13.0 fF.
+- The startup bench with every block on its schematic stopped at tt with
+  "timestep too small" on xdut.en_hv at the en edge (10.0005 us). The same run
+  with the old shifter schematics, wire loads included, stopped the same way,
+  and the run with the drawn blocks passed.
