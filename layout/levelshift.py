@@ -20,13 +20,13 @@ def lefts(row, islands, gap):
     return found
 
 
-def own_well(draw, left, islands, y0, side):
+def own_well(draw, left, island, y0, side):
     """A PMOS island in a well of its own, tied to its source by an ntap on the source's side.
 
     The well follows the source, so the island's first diffusion (side "left")
     or its last (side "right") is the source.
     """
-    _, gates, width, length = islands
+    _, gates, width, length = island
     right = left + island_width(len(gates), length)
     tap_height = max(1.0, width)
     tap_y = snap(y0 + width / 2 - tap_height / 2)
@@ -40,22 +40,23 @@ def own_well(draw, left, islands, y0, side):
         well = (left - 0.62, tap_x + 1.24)
     draw.place("ntap1", {"w": "1u", "l": f"{tap_height:.3f}u"}, tap_x, tap_y)
 
-    # Metal1 from the tap to the source stripe, across the bottom of the active
+    # tap to source stripe
     strap = min(width, 0.3)
     draw.box("Metal1", min(tap_x + 0.5, stripe), y0, max(tap_x + 0.5, stripe), y0 + strap)
     top = max(y0 + width + 0.62, tap_y + tap_height + 0.24)
     bottom = min(y0 - 0.62, tap_y - 0.24)
     draw.box("NWell", well[0], bottom, well[1], top)
-    return well[0], bottom, well[1], top
 
 
 # LEVELUP
-# Input inverter and latch pull-downs on the left of the NMOS row, drivers on
-# the right; the reset divider runs through three rows of six wells above.
+# Input inverter and latch pull-downs sit on the left of the NMOS row and the
+# drivers on the right. The reset divider takes three rows of wells above.
 up = Drawing("levelup")
 EDGE_UP = 15.6
 TAP_UP = 14.6
 
+# in_hv and inb_hv never take neighbouring levels where their tracks overlap.
+# Coupling between them held the latch high at ss_cold once VDDD collapsed.
 n_islands = [
     (["inb", "vss", "in_hv"], ["in", "inb_hv"], 0.5, 0.45),                         # XM2, XM7
     (["inb_hv", "vss", "in_hv"], ["in", "inb"], 2, 0.45),                          # XM3, XM4
@@ -90,34 +91,35 @@ in_row = up.mos_row("p", [inverter], p_y0, ["in"], ["vddd", "inb"], x=inverter_x
 own_well(up, inverter_x, inverter, p_y0, "left")
 
 # RESET DIVIDER
-# Six diodes, each in a well tied to its own source; the rows run left to
-# right, right to left and left to right again.
+# Six diodes, each in a well tied to its own source. The rows run left to
+# right, right to left and left to right again, which keeps each link short.
 divider_gap = 0.62 + WELL_GAP + 0.24 + 1.0 + TAP_CLEAR
 divider_x = -(2 * island_width(1, 10) + divider_gap) / 2
 
 
-def diode(source, drain, gate=None):
-    return ([source, drain], [gate or drain], 0.3, 10)
+def diode(left, right, drain):
+    return ([left, right], [drain], 0.3, 10)
 
 
 def divider_row(y0, islands, sides, below, above):
     row = up.mos_row("p", islands, y0, below, above, gap=divider_gap, x=divider_x, min_stripe=0.25)
     row.lefts = lefts(row, islands, divider_gap)
-    row.wells = [own_well(up, left, island, y0, side) for left, island, side in zip(row.lefts, islands, sides)]
+    for left, island, side in zip(row.lefts, islands, sides):
+        own_well(up, left, island, y0, side)
     return row
 
 
 below_d = [("bias5", "bias4")]
 d1_y0 = max(well_top + WELL_GAP + 0.62, p_row.top + 0.3 + bottom_for(below_d))
-d1 = divider_row(d1_y0, [diode("vdd", "bias5"), diode("bias5", "bias4")], ["left", "left"],          # XM8, XM9
+d1 = divider_row(d1_y0, [diode("vdd", "bias5", "bias5"), diode("bias5", "bias4", "bias4")], ["left", "left"],  # XM8, XM9
                  below_d, [("vdd", "bias4"), "bias5"])
 below_d = [("reset_bias", "bias3")]
 d2 = divider_row(d1.top + 0.3 + bottom_for(below_d),
-                 [(["reset_bias", "bias3"], ["reset_bias"], 0.3, 10), (["bias3", "bias4"], ["bias3"], 0.3, 10)],  # XM11, XM10
+                 [diode("reset_bias", "bias3", "reset_bias"), diode("bias3", "bias4", "bias3")],  # XM11, XM10
                  ["right", "right"], below_d, ["bias3", ("reset_bias", "bias4")])
 below_d = [("bias1", "vss")]
 d3 = divider_row(d2.top + 0.3 + bottom_for(below_d),
-                 [diode("reset_bias", "bias1"), diode("bias1", "vss")], ["left", "left"],         # XM12, XM13
+                 [diode("reset_bias", "bias1", "bias1"), diode("bias1", "vss", "vss")], ["left", "left"],  # XM12, XM13
                  below_d, [("reset_bias", "vss"), "bias1"])
 
 # SUPPLIES
