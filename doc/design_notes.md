@@ -508,8 +508,8 @@ Failures met while the first circuit was brought up, with their cause and fix.
   `--schematic` is no reference for levelup_off there. The schematic with the
   old wire loads passed.
 - In the filter's levelshift bench at tt the drawn levelup has 6.9 ns of delay
-  into 2 pF against 5.6 ns on the schematic, and 12.4 ns at ss_hot. The input
-  capacitance that logic_flow reads went from 8.0 to 13.0 fF.
+  into 2 pF against 5.6 ns on the schematic, and 11.1 ns against 8.8 ns at
+  ss_hot. The input capacitance that logic_flow reads went from 8.0 to 13.0 fF.
 - The startup bench with every block on its schematic stopped at tt with
   "timestep too small" on xdut.en_hv at the en edge (10.0005 us). The same run
   with the old shifter schematics, wire loads included, stopped the same way,
