@@ -84,11 +84,22 @@ def test_drawn_label_names_each_block_once():
     assert results_table.drawn_label({"bias"}) == "extracted bias"
 
 
-def test_schematic_bench_keeps_its_netlist(cases, tmp_path):
+def test_schematic_bench_keeps_its_netlist():
+    # Every bench of the filter now simulates a drawn block, so the bench without one is given here.
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    results_table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(results_table)
+    row = {"figure": "levelshift.up_high_v"}
+    assert results_table.netlist(row, {"netlist": "schematic"}, {}) == "schematic"
+    assert results_table.netlist(row, {"netlist": "schematic"}, {"levelshift": {"levelup", "leveldown"}}) == \
+        "extracted leveldown and levelup"
+
+
+def test_drawn_shifters_name_the_levelshift_rows(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\nlevelup_high,tt,3.3,V,schematic\n")
     result = table(path, "test run")
-    assert cells(result.stdout, "levelup_high")[6] == "schematic"
+    assert cells(result.stdout, "levelup_high")[6] == "extracted leveldown and levelup"
 
 
 # DATASHEET
