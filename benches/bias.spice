@@ -38,7 +38,7 @@ Xc5 n5p n5n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_c1
 
 * BUFFER
 Vbuffer_supply vdd vdd_buffer 0
-Xbuffer n5p n5n outp outn vbp vdd_buffer 0 buffer
+Xbuffer n5p n5n outp outn vbn vbp vdd_buffer 0 buffer
 
 * WIRE LOADS
 Xwn1p n1p 0 cparasitic c=20f
@@ -104,7 +104,7 @@ Cvcm_early vcm_early 0 10p
 Cok_early ok_early 0 10f
 
 .control
-save vdd vcm bias_ok ok_hv outp outn vcm_early ok_early xbias.start
+save vdd vcm bias_ok ok_hv outp outn xbuffer.ap xbuffer.an xbuffer.cp xbuffer.cn vcm_early ok_early xbias.start
 + i(vbias_supply) i(vcells_supply) i(vbuffer_supply) i(vunit_p) i(vunit_n)
 + v(xin_a.xota.sp) v(xin_a.xota.sn) v(xin_b.xota.sp) v(xin_b.xota.sn)
 + v(xterm_1.xota.sp) v(xterm_1.xota.sn) v(xterm_5.xota.sp) v(xterm_5.xota.sn)
@@ -118,7 +118,7 @@ tran 20n 16u 0 10n
 
 * MEASURE PRESETS
 * A failed measure keeps its old value, so each starts at 1e30 and is checked.
-foreach name vdd_end vcm_end outp_end outn_end ok_end ok_off ok_rise bias_on bias_off cells_on cells_off buffer_on unit_p_on unit_n_on vcm_early_end ok_early_end start_end
+foreach name vdd_end vcm_end outp_end outn_end ap_end an_end cp_end cn_end ok_end ok_off ok_rise bias_on bias_off cells_on cells_off buffer_on unit_p_on unit_n_on vcm_early_end ok_early_end start_end
   let $name = 1e30
 end
 
@@ -127,6 +127,10 @@ meas tran vdd_end avg v(vdd) from=14u to=16u >> measures.log
 meas tran vcm_end avg v(vcm) from=14u to=16u >> measures.log
 meas tran outp_end avg v(outp) from=14u to=16u >> measures.log
 meas tran outn_end avg v(outn) from=14u to=16u >> measures.log
+meas tran ap_end avg v(xbuffer.ap) from=14u to=16u >> measures.log
+meas tran an_end avg v(xbuffer.an) from=14u to=16u >> measures.log
+meas tran cp_end avg v(xbuffer.cp) from=14u to=16u >> measures.log
+meas tran cn_end avg v(xbuffer.cn) from=14u to=16u >> measures.log
 meas tran ok_end avg v(bias_ok) from=14u to=16u >> measures.log
 meas tran ok_off max v(bias_ok) from=3u to=4u >> measures.log
 meas tran bias_on avg i(vbias_supply) from=14u to=16u >> measures.log
@@ -143,7 +147,7 @@ let ok_half = ok_end/2
 meas tran ok_rise when v(bias_ok)=$&ok_half rise=1 from=4u >> measures.log
 
 let missing = 0
-foreach name vdd_end vcm_end outp_end outn_end ok_end ok_off ok_rise bias_on bias_off cells_on cells_off buffer_on unit_p_on unit_n_on vcm_early_end ok_early_end start_end
+foreach name vdd_end vcm_end outp_end outn_end ap_end an_end cp_end cn_end ok_end ok_off ok_rise bias_on bias_off cells_on cells_off buffer_on unit_p_on unit_n_on vcm_early_end ok_early_end start_end
   let value = $name
   if value ge 1e29
     echo "error: measure $name found no point"
@@ -159,7 +163,17 @@ let late_early = abs(v(vcm_early) - vcm_early_end) gt 0.01*vcm_early_end
 let startup_early_en_us = vecmax(time*late_early)*1e6
 
 if missing = 0
-  let buffer_vsd = vdd_end - (outp_end + outn_end)/2
+* Buffer: Vsd of the input followers' sources and Vds of the level-shift
+* sinks, the lesser side of each.
+  let buffer_vsd = vdd_end - ap_end
+  if vdd_end - an_end lt buffer_vsd
+    let buffer_vsd = vdd_end - an_end
+  end
+  let buffer_sink_vds = cp_end
+  if cn_end lt buffer_sink_vds
+    let buffer_sink_vds = cn_end
+  end
+  let output_cm = (outp_end + outn_end)/2
   let ib = unit_p_on*1e6
   let ibn = -unit_n_on*1e6
   let bias = bias_on*1e6
@@ -170,6 +184,8 @@ if missing = 0
   let ok_delay = (ok_rise - 4u)*1e6
   echo "vcm_v = $&vcm_end"
   echo "buffer_vsd_v = $&buffer_vsd"
+  echo "buffer_sink_vds_v = $&buffer_sink_vds"
+  echo "output_cm_v = $&output_cm"
   echo "ib_ua = $&ib"
   echo "ibn_ua = $&ibn"
   echo "bias_ua = $&bias"

@@ -21,7 +21,7 @@ Rsn sn inn 1k
 
 * BUFFER AND ADC LOAD
 Vbuffer_supply vdd vdd_buffer 0
-Xbuffer inp inn outp outn vbp vdd_buffer 0 buffer
+Xbuffer inp inn outp outn vbn vbp vdd_buffer 0 buffer
 Xwoutp outp 0 cparasitic c=10f
 Xwoutn outn 0 cparasitic c=10f
 Radcp outp adcp 100
@@ -30,7 +30,7 @@ Radcn outn adcn 100
 Cadcn adcn 0 2p
 
 .control
-save vdd inp inn outp outn i(vbuffer_supply)
+save vdd inp inn outp outn xbuffer.ap xbuffer.an xbuffer.cp xbuffer.cn i(vbuffer_supply)
 
 * GAIN AND BANDWIDTH
 * Taken at the buffer's output pins, across the 100 ohm and 2 pF of each side.
@@ -47,21 +47,37 @@ if f3db gt 0
 end
 
 * HEADROOM AT THE SIGNAL PEAK
+* Sources: vdd - a on the input followers' current sources. Sinks: c on the
+* level-shift sinks. Followers: the least of a (input followers), vdd - out
+* (output NMOS) and out (output PMOS).
 tran 10n 12u
-let vsd = v(vdd) - v(outp)
-let vsd_n = v(vdd) - v(outn)
 let window = time ge 2u
-let least_p = vecmin(vsd*window + 10*(1 - window))
-let least_n = vecmin(vsd_n*window + 10*(1 - window))
-let buffer_vsd_peak_v = least_p
-if least_n lt least_p
-  let buffer_vsd_peak_v = least_n
+let outside = 10*(1 - window)
+let source_p = v(vdd) - v(xbuffer.ap)
+let source_n = v(vdd) - v(xbuffer.an)
+let buffer_vsd_peak_v = vecmin(source_p*window + outside)
+if vecmin(source_n*window + outside) lt buffer_vsd_peak_v
+  let buffer_vsd_peak_v = vecmin(source_n*window + outside)
 end
-let buffer_vsd_v = v(vdd)[0] - (v(outp)[0] + v(outn)[0])/2
+let buffer_sink_vds_peak_v = vecmin(v(xbuffer.cp)*window + outside)
+if vecmin(v(xbuffer.cn)*window + outside) lt buffer_sink_vds_peak_v
+  let buffer_sink_vds_peak_v = vecmin(v(xbuffer.cn)*window + outside)
+end
+let buffer_follower_vds_peak_v = 10
+foreach node xbuffer.ap xbuffer.an outp outn
+  let least = vecmin(v($node)*window + outside)
+  if least lt buffer_follower_vds_peak_v
+    let buffer_follower_vds_peak_v = least
+  end
+  let least = vecmin((v(vdd) - v($node))*window + outside)
+  if least lt buffer_follower_vds_peak_v
+    let buffer_follower_vds_peak_v = least
+  end
+end
 let output_cm_v = (v(outp)[0] + v(outn)[0])/2
 let buffer_ua = i(vbuffer_supply)[0]*1e6
 let input_peak_v = vecmax((v(inp) - v(inn))*window)
 
-print buffer_vsd_peak_v buffer_vsd_v output_cm_v buffer_ua input_peak_v
+print buffer_vsd_peak_v buffer_sink_vds_peak_v buffer_follower_vds_peak_v output_cm_v buffer_ua input_peak_v
 .endc
 .end
