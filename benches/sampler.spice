@@ -52,7 +52,7 @@ Cok_high ok_high 0 10f
 * the reference copy's vcm pin. The phase puts the output's peak, where the
 * sides lie furthest apart, among the measured tracks.
 Ecm cm 0 vcm_ref 0 1
-Vsp sp cm dc 0 sin(0 0.075 200k 0 0 55)
+Vsp sp cm dc 0 sin(0 0.075 200k 0 0 77)
 Esn sn cm cm sp 1
 Rsp sp inp 1k
 Rsn sn inn 1k
@@ -101,13 +101,13 @@ optran 0 1 1 10n 20u 5u
 * The tolerance is a parameter so that one run can show that a ten times tighter
 * tolerance leaves the error where it is.
 option reltol=$&tolerance
-tran 0.5n 1u 0 2n
+tran 0.5n 0.7u 0 2n
 rusage time
 
 * SAMPLES
 * The error of each sample is read at the end of its track, as the switch
 * starts to open, against the continuous load at the same instant. The first
-* four tracks let the kicks of the first resets die out.
+* two tracks let the kicks of the first resets die out.
 let lsb = 1.2/4096
 let vref = v(adcp_ref) - v(adcn_ref)
 let vlow = v(adcp_low) - v(adcn_low)
@@ -115,8 +115,8 @@ let vhigh = v(adcp_high) - v(adcn_high)
 let error_low = 0
 let error_high = 0
 let missing = 0
-let track = 5
-while track < 10
+let track = 3
+while track < 7
   let instant = track*100n + 50n
   let found_ref = 1e30
   let found_low = 1e30
@@ -142,7 +142,7 @@ end
 * N5 AND ITS TAILS
 * Over the same tracks, the common mode of n5 against the reference copy's,
 * and the least Vds of the tails of xterm_5 and l4's sense_b.
-let window = time ge 450e-9
+let window = time ge 250e-9
 let cm_ref = (v(xref.n5p) + v(xref.n5n))/2
 let cm_low = (v(xlow.n5p) + v(xlow.n5n))/2 - cm_ref
 let cm_high = (v(xhigh.n5p) + v(xhigh.n5n))/2 - cm_ref
@@ -159,10 +159,10 @@ end
 * POWER WITH THE SAMPLER
 * From vdd of the copy whose sampler is reset to vss, which recharges the
 * capacitors from its own supply, and a third of the shared vddd.
-meas tran supply_vdd avg v(vdd_low_source) from=450n to=950n
-meas tran current_vdd avg i(vvdd_low) from=450n to=950n
-meas tran supply_vddd avg v(vddd_source) from=450n to=950n
-meas tran current_vddd avg i(vvddd) from=450n to=950n
+meas tran supply_vdd avg v(vdd_low_source) from=250n to=650n
+meas tran current_vdd avg i(vvdd_low) from=250n to=650n
+meas tran supply_vddd avg v(vddd_source) from=250n to=650n
+meas tran current_vddd avg i(vvddd) from=250n to=650n
 let sampler_power_mw = -(supply_vdd*current_vdd + supply_vddd*current_vddd/3)*1e3
 
 if missing = 0

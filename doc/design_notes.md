@@ -482,3 +482,123 @@ Failures met while the first circuit was brought up, with their cause and fix.
   the static error of the proportional CMFB.
 - levelup holds its output low without VDDD through a divider of six PMOS diodes,
   which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+
+## Output buffer for the ADC sampler
+
+The single PMOS follower per side sank the sampler's charge through its own
+device but sourced only its 95 uA, so a sampler reset to vss took about 45 ns
+to slew back. The sampler bench reproduces it at tt, code 3: 23.8 LSB after a
+reset to vss and 0.099 LSB after a reset to vdd, over 1.6 us of tracks.
+n5's common mode moved by 88 mV against the continuous load.
+
+The buffer is now two followers per side:
+
+| Device | Size | Role |
+|---|---|---|
+| XM1 | PMOS 24/0.5 um, own n-well | input follower on n5, node a |
+| XMS | PMOS 3 vbp units, 28.5 uA | its current source |
+| XDN | isolated NMOS 40/2 um | follower from a to x |
+| XDP | PMOS diode 20/0.5 um, own n-well | x to c |
+| XMK | NMOS 156/4 um on vbn, about 30 uA | level-shift sink |
+| XMN | isolated NMOS 80/1 um | output follower from a, sources current |
+| XMP | PMOS 80/0.5 um, own n-well | output follower from c, sinks current |
+
+Every device in the signal path has its bulk on its source, and the two NMOS
+of each side sit in the isolation box. c lies one NMOS Vgs and one PMOS Vsg
+below a, so the output pair, which spans the same two, idles at about four
+times the level-shift current (about 135 uA a side at tt). The reset charge
+comes from XMN or XMP, whose current grows with the step, not from a bias
+current, so the output settles within a few nanoseconds in either direction.
+The buffer alone into the ADC load has a bandwidth of 102 to 137 MHz over the
+corners, a time constant of 1.2 to 1.6 ns against the 4.5 ns that the track
+allows. XM1 has a third of the old follower's gate at the old current density,
+which keeps its Vsg and the source's headroom and cuts the kick into n5. More
+common-mode capacitance on n5 was not needed.
+
+The output common mode is now one PMOS Vsg above n5 and one NMOS Vgs below,
+1.34 V at tt (1.27 to 1.58 V over the corners), against 2.12 V with the single
+follower. The buffer draws 386 uA at tt against 193 uA, and the power bench
+reads 5.17 mW against 4.53 mW.
+
+The buffer bench gives, with a 0.15 V peak differential tone at vcm:
+
+| Corner | Gain (dB) | Bandwidth (MHz) | Source Vsd at peak (V) | Sink Vds at peak (V) | Output CM (V) |
+|---|---|---|---|---|---|
+| tt | -0.148 | 118 | 1.107 | 0.447 | 1.343 |
+| ss_cold | -0.157 | 106 | 0.784 | 0.340 | 1.312 |
+| ss_hot | -0.154 | 102 | 0.683 | 0.577 | 1.462 |
+| ff_cold | -0.152 | 137 | 1.497 | 0.393 | 1.273 |
+| ss_hot_lowres | -0.178 | 120 | 0.527 | 0.645 | 1.578 |
+
+The current sources keep their 0.45 V bound with 0.077 V to spare at
+ss_hot_lowres, about the single follower's 0.075 V, and 0.503 V at the worst of
+ten mismatch samples there. The sinks keep 95% of their current down to 0.18 V
+at ss_cold, so their bound is 0.2 V. They have 0.340 V there, and 0.315 V at
+the worst of ten mismatch samples. The followers themselves keep at least
+0.527 V.
+
+With the new buffer at tt the whole filter's 200 kHz gain is -0.168 dB
+(against -0.059 dB), THD -65.8 dBc, PSRR at 1 MHz 66.4 dB and power 5.17 mW.
+
+## Sampler bench
+
+benches/sampler.spice runs three copies of the whole filter in one deck with
+one input. Copy ref drives a continuous 2 pF per side through 100 ohm. Copies
+low and high drive the sampler, 2 pF per side through a 100 ohm switch whose
+conductance ramps over 2 ns edges, tracking from 0 to 50 ns of every 100 ns and
+reset to vss (low) or to vdd (high) between 62 and 88 ns. The error of a sample
+is the difference between the sampled and the continuous differential voltage
+at the instant the switch starts to open, so the aperture of the switch itself
+is not counted. The filter's start-up response is the same in all copies and
+drops out, so the run starts from the operating point and needs only 0.7 us.
+The first two tracks are skipped and four are measured.
+
+The rows run at every corner at its trim code and at code 0. The figures, each
+from one `signoff sim` run of the sampler bench with the extracted gmcell,
+banks and bias, are:
+
+| Corner | Code | Error, vss reset (LSB) | Error, vdd reset (LSB) | n5 excursion (mV) | Least tail Vds (V) | CPU time (s) |
+|---|---|---|---|---|---|---|
+| tt | 3 | 0.016 | 0.030 | 9.5 | 0.374 | 90 |
+| tt | 0 | 0.014 | 0.046 | 17.8 | 0.369 | about 87 |
+| ss_cold | 1 | 0.018 | 0.039 | 11.0 | 0.300 | 94 |
+| ss_cold | 0 | 0.016 | 0.046 | 15.6 | 0.298 | 94 |
+| ss_hot | 1 | 0.019 | 0.026 | 14.3 | 0.456 | 74 |
+| ss_hot | 0 | 0.017 | 0.031 | 18.7 | 0.453 | 94 |
+| ff_cold | 6 | 0.014 | 0.009 | 6.7 | 0.342 | 102 |
+| ff_cold | 0 | 0.013 | 0.033 | 19.4 | 0.334 | 108 |
+| ss_hot_lowres | 5 | 0.015 | 0.011 | 8.4 | 0.512 | 82 |
+| ss_hot_lowres | 0 | 0.017 | 0.016 | 20.8 | 0.504 | 78 |
+
+The ten runs take about 15 CPU-minutes. The tt code 0 time is the analysis
+time that ngspice reported (77 s) plus the usual 10 s of loading, because that
+run was not timed from outside. The power with the sampler reset to vss is
+5.31 mW at tt, code 3, against 5.17 mW from the power bench without it. The
+sampler's own charge is smaller than the 0.3 mW once estimated, because the
+output common mode fell from 2.12 to 1.34 V.
+
+The deck's tolerance is a parameter. At tt, code 3, reltol 1e-5 against the
+default 1e-4 left the error after a reset to vss at 0.016043 LSB and moved the
+one after a reset to vdd from 0.030379 to 0.030037 LSB, 0.0003 LSB, well under
+the 0.1 LSB that the check allows. The tighter run took 121 s of CPU time
+against 90 s. The measures read
+the sampled voltages to seven digits, 0.1 uV or 0.0003 LSB.
+
+## Output buffer failures
+
+- The first output stage had its level-shift NMOS follower at 0.5 um. Its
+  output conductance lost 0.22 dB between a and x, and the buffer gain was
+  -0.27 dB at tt and -0.31 dB at ss_hot_lowres against the -0.3 dB of
+  buffer_gain. XDN went to 2 um, XMN to 1 um and the sink to 4 um, which gives
+  -0.15 dB at tt and -0.18 dB at ss_hot_lowres.
+- A stacked level shift, with XDN as a diode fed from a's current source,
+  removed XDN's output conductance but put the sink's on node a, so the input
+  follower lost 0.12 dB and the buffer 0.24 dB. It was dropped.
+- The first measure loop of the sampler deck handed `meas find` an expression,
+  which it does not take. The measure failed, and a result vector named e then
+  printed ngspice's constant 2.718 for every track. The deck now measures named
+  vectors and gives its results whole-word names.
+- The first sampler deck ran 1.6 us after the operating point, 169 s of CPU
+  time at tt with the single follower. The tone's phase now puts the output's
+  peak among the measured tracks, and 0.7 us (about 90 s) is enough, because
+  the start-up response of the filter is the same in all three copies.
