@@ -538,7 +538,11 @@ the worst of ten mismatch samples. The followers themselves keep at least
 0.527 V.
 
 With the new buffer at tt the whole filter's 200 kHz gain is -0.168 dB
-(against -0.059 dB), THD -65.8 dBc, PSRR at 1 MHz 66.4 dB and power 5.17 mW.
+(against -0.059 dB), THD -65.8 dBc, PSRR at 1 MHz 66.4 dB, noise to 2 MHz
+129.4 uVrms, the least CM loop margin 81.7 deg and power 5.17 mW. At
+ss_hot_lowres, where the buffer loses most, the 200 kHz gain is -0.214 dB and
+the DC gain -0.208 dB, -0.257 dB with the input common mode at vcm + 0.1 V.
+The trimmed corner there is unchanged at 2.011 MHz on code 5.
 
 ## Sampler bench
 
