@@ -163,8 +163,7 @@ let late_early = abs(v(vcm_early) - vcm_early_end) gt 0.01*vcm_early_end
 let startup_early_en_us = vecmax(time*late_early)*1e6
 
 if missing = 0
-* Buffer: Vsd of the input followers' sources and Vds of the level-shift
-* sinks, the lesser side of each.
+* Buffer sources and sinks, the lesser side of each
   let buffer_vsd = vdd_end - ap_end
   if vdd_end - an_end lt buffer_vsd
     let buffer_vsd = vdd_end - an_end

@@ -30,7 +30,7 @@ Radcn outn adcn 100
 Cadcn adcn 0 2p
 
 .control
-save vdd inp inn outp outn xbuffer.ap xbuffer.an xbuffer.cp xbuffer.cn i(vbuffer_supply)
+save vdd inp inn outp outn xbuffer.ap xbuffer.an xbuffer.xp xbuffer.xn xbuffer.cp xbuffer.cn i(vbuffer_supply)
 
 * GAIN AND BANDWIDTH
 * Taken at the buffer's output pins, across the 100 ohm and 2 pF of each side.
@@ -47,9 +47,8 @@ if f3db gt 0
 end
 
 * HEADROOM AT THE SIGNAL PEAK
-* Sources: vdd - a on the input followers' current sources. Sinks: c on the
-* level-shift sinks. Followers: the least of a (input followers), vdd - out
-* (output NMOS) and out (output PMOS).
+* The input followers' current sources have vdd - a and the level-shift sinks
+* c. The followers have a (XM1), vdd - x (XDN), vdd - out (XMN) and out (XMP).
 tran 10n 12u
 let window = time ge 2u
 let outside = 10*(1 - window)
@@ -69,6 +68,8 @@ foreach node xbuffer.ap xbuffer.an outp outn
   if least lt buffer_follower_vds_peak_v
     let buffer_follower_vds_peak_v = least
   end
+end
+foreach node xbuffer.xp xbuffer.xn outp outn
   let least = vecmin((v(vdd) - v($node))*window + outside)
   if least lt buffer_follower_vds_peak_v
     let buffer_follower_vds_peak_v = least

@@ -159,10 +159,19 @@ end
 * POWER WITH THE SAMPLER
 * From vdd of the copy whose sampler is reset to vss, which recharges the
 * capacitors from its own supply, and a third of the shared vddd.
+foreach name supply_vdd current_vdd supply_vddd current_vddd
+  let $name = 1e30
+end
 meas tran supply_vdd avg v(vdd_low_source) from=250n to=650n
 meas tran current_vdd avg i(vvdd_low) from=250n to=650n
 meas tran supply_vddd avg v(vddd_source) from=250n to=650n
 meas tran current_vddd avg i(vvddd) from=250n to=650n
+foreach name supply_vdd current_vdd supply_vddd current_vddd
+  let value = $name
+  if value ge 1e29
+    let missing = missing + 1
+  end
+end
 let sampler_power_mw = -(supply_vdd*current_vdd + supply_vddd*current_vddd/3)*1e3
 
 if missing = 0
@@ -178,7 +187,7 @@ if missing = 0
   echo "n5_tail_vds_v = $&tail"
   echo "sampler_power_mw = $&sampler_power_mw"
 else
-  echo "error: $&missing samples not found"
+  echo "error: $&missing measures found no point"
 end
 .endc
 .end

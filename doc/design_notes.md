@@ -535,7 +535,7 @@ ss_hot_lowres, about the single follower's 0.075 V, and 0.503 V at the worst of
 ten mismatch samples there. The sinks keep 95% of their current down to 0.18 V
 at ss_cold, so their bound is 0.2 V. They have 0.340 V there, and 0.315 V at
 the worst of ten mismatch samples. The followers themselves keep at least
-0.527 V.
+1.20 V (ff_cold).
 
 With the new buffer at tt the whole filter's 200 kHz gain is -0.168 dB
 (against -0.059 dB), THD -65.8 dBc, PSRR at 1 MHz 66.4 dB, noise to 2 MHz
