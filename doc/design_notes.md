@@ -493,6 +493,12 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - function forced a 10 ns step over 30 us. With 50 ns (100 points a period of
   the tone) a run takes 35 s of CPU time against 58 s, and the gain moves by
   at most 0.004 dB at any corner or input common mode.
+- The tail and buffer headroom rows under mismatch ran the bias bench, a
+  16 us transient from power-up, 20 times at about 34 s. They now read the
+  operating point of the whole filter (benches/headroom.spice), about 7 s a
+  run. At ss_cold and ss_hot_lowres without mismatch the two agree to 5 uV
+  (least tail 0.32837 V, buffer sources 0.83463 V at ss_cold). The rows
+  without mismatch stay on the bias bench.
 - The merged netlists leave out the dummies (every terminal on vdd or vss):
   three in each gmcell and two in the bias, 38 of about 630 devices in the
   filter, which carry no current and only cost model evaluations. The gmcell
