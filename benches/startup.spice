@@ -12,7 +12,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 save v(outp) v(outn) v(bias_ok) v(vddd) v(vcm) v(vdd)
 
 * SUPPLY RAMP WITH EN HIGH
-tran 20n 34u 0 20n
+tran 50n 34u 0 50n
 wrdata startup_ramp.txt v(vdd) v(bias_ok) v(vcm) v(outp) v(outn)
 let cmdev = abs((v(outp) + v(outn))/2 - (v(outp)[length(time)-1] + v(outn)[length(time)-1])/2)
 let vddev = abs(v(outp) - v(outn) - v(outp)[length(time)-1] + v(outn)[length(time)-1])
@@ -25,7 +25,7 @@ let ok_ramp = v(bias_ok)[length(time)-1]
 alterparam tramp=1u
 alterparam ten=10u
 reset
-tran 20n 35u 0 20n
+tran 50n 35u 0 50n
 let cmdev = abs((v(outp) + v(outn))/2 - (v(outp)[length(time)-1] + v(outn)[length(time)-1])/2)
 let vddev = abs(v(outp) - v(outn) - v(outp)[length(time)-1] + v(outn)[length(time)-1])
 let okdev = v(bias_ok) lt 0.5*v(vddd)
@@ -37,7 +37,7 @@ let ok_en = v(bias_ok)[length(time)-1]
 alterparam ten=1n
 alterparam tvdd=10u
 reset
-tran 20n 36u 0 20n
+tran 50n 36u 0 50n
 let cmdev = abs((v(outp) + v(outn))/2 - (v(outp)[length(time)-1] + v(outn)[length(time)-1])/2)
 let vddev = abs(v(outp) - v(outn) - v(outp)[length(time)-1] + v(outn)[length(time)-1])
 let okdev = v(bias_ok) lt 0.5*v(vddd)

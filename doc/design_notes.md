@@ -493,6 +493,9 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - function forced a 10 ns step over 30 us. With 50 ns (100 points a period of
   the tone) a run takes 35 s of CPU time against 58 s, and the gain moves by
   at most 0.004 dB at any corner or input common mode.
+- startup runs three transients of 34 to 36 us a corner. With a 50 ns step
+  limit in place of 20 ns they take about 70 s a corner, and bias_startup
+  stays within 3.3 to 4.1 us at every corner against its 20 us.
 - The tail and buffer headroom rows under mismatch ran the bias bench, a
   16 us transient from power-up, 20 times at about 34 s. They now read the
   operating point of the whole filter (benches/headroom.spice), about 7 s a
