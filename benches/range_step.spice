@@ -25,7 +25,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 * figure is printed. The gain is taken over those two periods.
 .control
 save v(inp) v(inn) v(outp) v(outn) v(range)
-tran 10n $&tstop 0 10n
+tran 10n $&tstop 0 50n
 wrdata range_step.txt v(inp) v(inn) v(outp) v(outn) v(range)
 .endc
 .end

@@ -496,6 +496,9 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - startup runs three transients of 34 to 36 us a corner. With a 50 ns step
   limit in place of 20 ns they take about 70 s a corner, and bias_startup
   stays within 3.3 to 4.1 us at every corner against its 20 us.
+- range_step runs 75 us a corner. With a 50 ns step limit in place of 10 ns,
+  ff_cold took 60 s against 103 s, the common-mode excursions came out the
+  same to 0.01 mV, the gains to 0.0002 dB and the settling times within 11 ns.
 - The tail and buffer headroom rows under mismatch ran the bias bench, a
   16 us transient from power-up, 20 times at about 34 s. They now read the
   operating point of the whole filter (benches/headroom.spice), about 7 s a
