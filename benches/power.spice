@@ -10,7 +10,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 
 .control
 save v(vdd) v(vddd) i(v.xfixture.vvdd) i(v.xfixture.vvddd)
-tran 10n 25u 0 10n
+tran 10n 25u 0 50n
 let pin = -(v(vdd)*i(v.xfixture.vvdd) + v(vddd)*i(v.xfixture.vvddd))
 meas tran pavg avg pin from=15u to=25u
 let power = pavg*1e3

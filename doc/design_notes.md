@@ -499,6 +499,9 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - range_step runs 75 us a corner. With a 50 ns step limit in place of 10 ns,
   ff_cold took 60 s against 103 s, the common-mode excursions came out the
   same to 0.01 mV, the gains to 0.0002 dB and the settling times within 11 ns.
+- power averages 10 us of a 25 us transient. With a 50 ns step limit a run
+  takes 25 to 32 s against 49 to 53 s, and the power is the same to six
+  digits (5.16894 mW at tt).
 - The tail and buffer headroom rows under mismatch ran the bias bench, a
   16 us transient from power-up, 20 times at about 34 s. They now read the
   operating point of the whole filter (benches/headroom.spice), about 7 s a
