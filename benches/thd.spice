@@ -12,7 +12,7 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 
 .control
 save v(outp) v(outn)
-tran 5n $&tstop 10u 5n
+tran 5n $&tstop 10u 20n
 wrdata thd_record.txt v(outp) v(outn)
 .endc
 .end

@@ -502,6 +502,10 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - power averages 10 us of a 25 us transient. With a 50 ns step limit a run
   takes 25 to 32 s against 49 to 53 s, and the power is the same to six
   digits (5.16894 mW at tt).
+- thd records four periods after 10 us. With a 20 ns step limit in place of
+  5 ns a run at tt takes 35 s against 91 s, and the THD reads -65.88 dBc
+  against -65.84 dBc. Linear interpolation of a 200 kHz tone on a 20 ns grid
+  errs by about -82 dB of the tone, far below the -38 dBc row.
 - The tail and buffer headroom rows under mismatch ran the bias bench, a
   16 us transient from power-up, 20 times at about 34 s. They now read the
   operating point of the whole filter (benches/headroom.spice), about 7 s a
