@@ -25,15 +25,15 @@ def instantiated(deck):
     """Names of the subcircuits that a deck's X lines call."""
     names = set()
     for line in deck.read_text().lower().splitlines():
+        line = line.split(";", 1)[0].split("$", 1)[0]
         words = [word for word in line.split() if "=" not in word]
         if line.startswith("x") and len(words) > 1:
             names.add(words[-1])
     return names
 
 
-# Blocks that a deck reaches through the levels above the leaves.
-LEVELS = {"alrif": {"gmcell", "capbank_c1", "capbank_cl", "capbank_c3", "bias", "gyrator"},
-          "gyrator": {"gmcell", "capbank_cl"}}
+# Blocks that a deck reaches through the levels above the leaves, read from the levels' own cells.
+LEVELS = {level: instantiated(ROOT / "cells" / f"{level}.spice") for level in ("alrif", "gyrator")}
 
 
 def drawn_benches(config):

@@ -74,6 +74,17 @@ def test_probe_copy_of_the_drawn_cell_counts_as_extracted(tmp_path):
     assert cells(result.stdout, "cmfb_stability")[6].startswith("extracted gmcell")
 
 
+def test_levels_are_read_from_their_cells(tmp_path):
+    # A comment naming a cell is no instance, and the top reaches every block it instantiates.
+    spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
+    results_table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(results_table)
+    deck = tmp_path / "top.spice"
+    deck.write_text("* Xnot a comment buffer\nXone a b levelup\nXtwo a b c5 capbank_c1 ; also serves c5\nR1 a b 1k\n")
+    assert results_table.instantiated(deck) == {"levelup", "capbank_c1"}
+    assert {"levelup", "leveldown", "andgate", "buffer", "bias", "gyrator"} <= results_table.LEVELS["alrif"]
+
+
 def test_drawn_label_names_each_block_once():
     spec = importlib.util.spec_from_file_location("results_table", ROOT / "doc" / "results_table.py")
     results_table = importlib.util.module_from_spec(spec)
