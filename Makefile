@@ -32,8 +32,8 @@ signoff: extracted
 # gate finger; the filter simulates the netlist with parallel fingers merged,
 # which signoff's lvs and pex hold to the layout.
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN ?= gmcell capbank_c1 capbank_cl capbank_c3 bias andgate isonmos levelup leveldown
-SCRIPTS ?= gmcell capbank bias andgate isonmos levelshift
+DRAWN ?= gmcell capbank_c1 capbank_cl capbank_c3 bias andgate isonmos levelup leveldown buffer
+SCRIPTS ?= gmcell capbank bias andgate isonmos levelshift buffer
 
 # layout/capbank.py also types out the banks' schematic cells from their table
 # of sizes, so a change of the table moves the LVS reference and the layout
@@ -60,6 +60,7 @@ layout-png: layout
 	$(PYTHON_EXE) layout/layout_png.py bias bias
 	$(PYTHON_EXE) layout/layout_png.py andgate andgate
 	$(PYTHON_EXE) layout/layout_png.py levelshift levelup leveldown
+	$(PYTHON_EXE) layout/layout_png.py buffer buffer
 
 # OWN RULE CHECKS
 rules:
