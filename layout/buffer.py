@@ -1,5 +1,4 @@
-from primitives import Drawing, PAD, RING, RING_MIDDLE, TRACK_PITCH, bottom_for, interleave, island_width, \
-    isolation_box, snap
+from primitives import Drawing, PAD, RING, TRACK_PITCH, bottom_for, interleave, island_width, isolation_box, snap
 
 draw = Drawing("buffer")
 
@@ -12,11 +11,12 @@ TAP_CLEAR = 0.89     # island to its well tie: oxide marker and TGO.b
 TIE_GAP = 0.6        # p-well tie to the isolated device, close enough that Magic joins their p-well
 MARGIN = 1.0         # inner edge of a box's ring to any diffusion
 AXIS_SIDE = 1.55     # device to the ring on the axis side, room for the column of a
+RING_GAP = 1.0       # outer edge of a box's ring to the axis
 BAR_VIA = 0.45       # second via row on a wide track
-EDGE = 51.6          # vss columns
-AP_X = -3.0          # columns of the p side
-CP_X = -47.8
-VBN_X = -44.6
+EDGE = 51.6          # vss columns, from the axis
+AP_X = 3.0
+CP_X = 47.8
+VBN_X = 44.6
 
 
 def other(entry):
@@ -119,8 +119,7 @@ bottom_tap = draw.ptap_strip(-TAP_X, TAP_X, 0.0)
 # OUTPUT PAIR
 # XMN is isolated next to the axis, XMP in its own well outside it. Both
 # carry the reset charge, so vdd, vss and out are tracks with two via rows.
-ring_gap = 1.0                                     # outer edges of the two boxes, from the axis
-xmn_right = -(ring_gap + RING + 1.55)
+xmn_right = -(RING_GAP + RING + AXIS_SIDE)
 y1 = 0.78 + 1.5 + RING + 0.6 + 1.2
 out_above = [("vss", "vdd"), "gap_a", "outp", "gap_b"]
 xmn = pair("n", (interleave("outp", ["vdd"] * 8), ["ap"] * 16, FINGER, 1), xmn_right, y1,
@@ -129,9 +128,9 @@ wide += [row.above["vdd"] for row in xmn]
 out_top = xmn[0].above["outp"].y + BAR_VIA + 0.55
 boxes = []
 for row, side in zip(xmn, ("left", "right")):
-    source, drain = row.above[other("outp") if side == "right" else "outp"], row.above["vdd"]
+    source = row.above["outn" if side == "right" else "outp"]
     gate = row.below["an" if side == "right" else "ap"]
-    boxes.append(isolated(row, y1, source, drain, gate, out_top, side))
+    boxes.append(isolated(row, y1, source, row.above["vdd"], gate, out_top, side))
     widen(row, [net for net in row.stripes if net in ("outp", "outn", "vdd")])
 xmp_right = boxes[0][1][0] - RING - WELL_GAP - 0.62
 xmp = pair("p", (interleave("outp", ["vss"] * 8), ["cp"] * 16, FINGER, 0.5), xmp_right, y1,
@@ -183,17 +182,21 @@ for nets in (interleave("vss", ["cp"] * 4) + ["cp"], ["cp"] + interleave("vss", 
     y = rows[0].top + 0.3
 
 # INPUT FOLLOWERS AND THEIR SOURCES
-# XMS of both sides share one well on vdd at the axis; XM1 sits in its own
-# well on a at each end, its gate track at the top left and right.
+# XMS of both sides share one well on vdd at the axis. XM1 sits in its own
+# well at each end, its gate track at the top left and right, far from the
+# output tracks.
 y5 = y + bottom_for(["vbp"]) + 1.0
 xms = draw.mos_row("p", [(["ap", "vdd", "ap", "vdd"], ["vbp"] * 3, 10, 2),
                          (["vdd", "an", "vdd", "an"], ["vbp"] * 3, 10, 2)],
                    y5, ["vbp"], [("vss", "vdd"), ("ap", "an")], gap=3.0)
 xms_well = (xms.x0 - 0.62, xms.x1 + 0.62)
 xm1_right = xms_well[0] - WELL_GAP - 0.62
+# XM1's fingers are 4 um shorter than XMS's, so it stands 4 um higher and
+# the two share their track levels.
 xm1 = pair("p", (interleave("ap", ["vss"] * 2), ["inp"] * 4, 6, 0.5), xm1_right, y5 + 4, ["inp"],
            [("vss", "vdd"), ("ap", "an")])
-xm1_wells = [own_well(row, y5 + 4, 6, side) for row, side in zip(xm1, ("left", "right"))]
+for row, side in zip(xm1, ("left", "right")):
+    own_well(row, y5 + 4, 6, side)
 for row, net in zip(xm1, ("ap", "an")):
     xms.above[net].xs += row.above[net].xs
     row.above[net].xs = []
@@ -214,10 +217,10 @@ wide_column("vdd", -TRACK_PITCH, vdd_stops)
 # SIGNAL COLUMNS
 for sign, index in ((-1, 0), (1, 1)):
     a, c = ("ap", "cp") if index == 0 else ("an", "cn")
-    draw.column(a, sign * -AP_X, [xmn[index].below[a], xdn[index].below[a], xms.above[a]])
-    draw.column(c, sign * -CP_X, [xmp[index].below[c], xdp[index].below[c], xdp[index].above[c]]
+    draw.column(a, sign * AP_X, [xmn[index].below[a], xdn[index].below[a], xms.above[a]])
+    draw.column(c, sign * CP_X, [xmp[index].below[c], xdp[index].below[c], xdp[index].above[c]]
                 + [rows[index].above[c] for rows in sink_rows])
-    draw.column("vbn", sign * -VBN_X, [rows[index].below["vbn"] for rows in sink_rows])
+    draw.column("vbn", sign * VBN_X, [rows[index].below["vbn"] for rows in sink_rows])
 draw.check_columns()
 draw.draw_tracks()
 for track in wide:
