@@ -774,3 +774,82 @@ the sampled voltages to seven digits, 0.1 uV or 0.0003 LSB.
   time at tt with the single follower. The tone's phase now puts the output's
   peak among the measured tracks, and 0.7 us (about 90 s) is enough, because
   the start-up response of the filter is the same in all three copies.
+
+## Drawn output buffer
+
+The buffer is drawn by layout/buffer.py on the primitives' mos_row. The n side
+is the mirror image of the p side about the cell's vertical axis, and the rows
+run from the output pair at the bottom to the input followers at the top:
+
+| Row | Devices, axis outwards | Wells and ties |
+|---|---|---|
+| output pair | XMN, XMP | XMN in an isolation box with its p-well on out, XMP in an n-well of its own on out |
+| level shift | XDN, XDP | XDN in an isolation box with its p-well on x, XDP in an n-well of its own on x |
+| sinks | XMK, two rows of nine fingers a side | ptap strip under each row |
+| input | XMS, XM1 | XMS of both sides in one n-well on vdd, XM1 in an n-well of its own on a |
+
+Each box is drawn as on the isolated NMOS test cell, its ring on vdd through
+Via1 on the side that faces the axis. A vdd strip 1.5 um wide on Metal3 runs
+up the axis and ties the four rings, the output and level-shift drains, XMS and
+the ntap at the top. vss enters at a strip of the same width on each edge. The
+vdd, vss and out tracks of the output pair are 0.75 um wide on Metal2, with two
+Via1 on every source and drain stripe and two rows of Via2 into the strips.
+
+inp and inn enter at the top corners and outp and outn leave at the bottom,
+about 50 um apart. The extraction gives no capacitance between an input and an
+output, and 1.9 fF from inp to ap (XM1's own source). The nets a, x and c of
+each side are labelled on Metal2, so the extracted netlist keeps the names ap,
+an, xp, xn, cp and cn that the benches read.
+
+The cell is 104.8 x 72.0 um (7545.6 um2) with 428.9 fF of wiring capacitance,
+of which 170 fF is vbn to vss. `signoff run signoff/buffer.toml` passed drc,
+lvs, pex and its row (run folder build/signoff/buffer), and `make rules`
+reports zero on its GDS. The cell's bench feeds the bias lines from one kit
+unit each with its own current and holds the input common mode at 1.4 V:
+
+| Corner | Gain (dB) | Bandwidth (MHz) | Output CM (V) |
+|---|---|---|---|
+| tt, extracted | -0.144 | 123.6 | 1.410 |
+| ss_hot, extracted | -0.151 | 101.9 | 1.390 |
+| ff_cold, extracted | -0.141 | 140.9 | 1.415 |
+| tt, schematic | -0.144 | 117.4 | 1.410 |
+
+Magic's junction areas are smaller than the schematic's (XMN's source area is
+16.7 um2 against 40 um2), so the drawn buffer is about 5% faster. The
+schematic's values were left as they are.
+
+In the filter at tt, one `signoff sim` run each, the extracted buffer against
+`--schematic` (every drawn block on its schematic):
+
+| Figure at tt | Extracted buffer | Schematic |
+|---|---|---|
+| buffer gain_db / bandwidth_mhz | -0.1481 / 124.6 | -0.1481 / 118.2 |
+| buffer buffer_vsd_peak_v / buffer_sink_vds_peak_v | 1.1072 / 0.4467 | 1.1073 / 0.4466 |
+| buffer output_cm_v / buffer_ua | 1.3432 / 385.8 | 1.3431 / 385.8 |
+| bias vcm_v / buffer_vsd_v / buffer_sink_vds_v | 1.3322 / 1.1737 / 0.5277 | 1.3321 / 1.1739 / 0.5276 |
+| sampler code 3, error vss / vdd reset (LSB) | 0.0140 / 0.0249 | 0.0205 / 0.0300 |
+| sampler code 3, n5 excursion (mV) / least tail Vds (V) | 8.2 / 0.375 | 11.3 / not read |
+| sampler code 0, error vss / vdd reset (LSB) | 0.0113 / 0.0410 | 0.0256 / 0.0358 |
+| sampler code 0, n5 excursion (mV) / least tail Vds (V) | 14.7 / 0.371 | 27.1 / not read |
+| sampler_power_mw, code 3 | 5.314 | 5.314 |
+
+No row of the three benches moves by more than its margin. The schematic
+sampler run differs mostly through its banks, which lack the strays that the
+drawn banks carry, and so less common-mode capacitance on n5. With the buffer
+on its schematic and the other blocks extracted, the sampler bench had given
+0.016 and 0.030 LSB, 9.5 mV and 0.374 V at code 3 (Sampler bench), so the drawn
+buffer settles as its schematic did. The sampler run with the extracted buffer
+took 392 s of CPU time for its five codes at tt.
+
+- The first extraction failed LVS with vbn split into two nets. The sinks'
+  gate tracks of each side reached only that side's vbn column, and only the p
+  side was labelled. The gate tracks of both sides now meet at the axis.
+- DRC then found 140 M1.b notches where the second Via1 of a wide track sat on
+  a stripe's 0.16 um riser, leaving a 0.16 um gap between two 0.29 um pads, and
+  4 more at the rings' pair of vdd vias. The Metal1 between the two vias is now
+  as wide as the pads.
+- The sampler bench stopped every row on the schematic with "not measured",
+  because it reads the tail nets of xterm_5 and l4's sense_b as xota_sp and
+  xota_sn, the names of the flattened extracted gmcell, which do not exist in
+  the schematic's hierarchy. The deck still ran to its end, so the schematic
+  column above is read from its logs, and the least tail Vds could not be read.
