@@ -38,7 +38,7 @@ Xc5 n5p n5n t0 t1 t2 0 vdd 0 vdd 0 vdd 0 vdd 0 capbank_c1
 
 * BUFFER
 Vbuffer_supply vdd vdd_buffer 0
-Xbuffer n5p n5n outp outn vbn vbp vdd_buffer 0 buffer
+Xbuffer n5p n5n outp outn vbp vdd_buffer 0 buffer
 
 * WIRE LOADS
 Xwn1p n1p 0 cparasitic c=20f

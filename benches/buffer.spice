@@ -21,7 +21,7 @@ Rsn sn inn 1k
 
 * BUFFER AND ADC LOAD
 Vbuffer_supply vdd vdd_buffer 0
-Xbuffer inp inn outp outn vbn vbp vdd_buffer 0 buffer
+Xbuffer inp inn outp outn vbp vdd_buffer 0 buffer
 Xwoutp outp 0 cparasitic c=10f
 Xwoutn outn 0 cparasitic c=10f
 Radcp outp adcp 100

@@ -2,13 +2,11 @@ Alrif output buffer alone: gain and output common mode into the ADC load with id
 .option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS
-* Each bias line comes from a kit diode of one unit carrying the unit's
-* current, as the bias generator would give it.
+* vbp comes from a kit diode of one unit carrying the unit's current, as
+* the bias generator would give it.
 Vdd vdd 0 {vdd}
 Iunit_p vbp 0 9.5u
 XMunit_p vbp vbp vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=5p ad=5p ps=21u pd=21u      $ one vbp unit
-Iunit_n vdd vbn 9.5u
-XMunit_n vbn vbn 0 0 sg13_hv_nmos w=26u l=2u ng=3 as=13p ad=13p ps=53u pd=53u       $ one vbn unit, a quarter of a tail
 
 * INPUT
 * 1.4 V common mode, about vcm at tt, through 1 kohm per side.
@@ -20,7 +18,7 @@ Rsn sn inn 1k
 
 * BUFFER AND ADC LOAD
 Vbuffer_supply vdd vdd_buffer 0
-Xbuffer inp inn outp outn vbn vbp vdd_buffer 0 buffer
+Xbuffer inp inn outp outn vbp vdd_buffer 0 buffer
 Radcp outp adcp 100
 Cadcp adcp 0 2p
 Radcn outn adcn 100

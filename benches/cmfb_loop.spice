@@ -83,7 +83,7 @@ Xcl4 n4p n4n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_cl
 Xreturn_4b n4p n4n c5p c5n vcm vbn vbcn vbp vbcp vdd 0 ref5 gate5 gmcell_probe
 Xterm_5 n5n n5p c5p c5n vcm vbn vbcn vbp vbcp vdd 0 ref5 gate5 gmcell_probe
 Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b 0 capbank_c1
-Xbuffer n5p n5n outp outn vbn vbp vdd 0 buffer
+Xbuffer n5p n5n outp outn vbp vdd 0 buffer
 
 * WIRE LOADS
 Xwn1p n1p 0 cparasitic c=20f

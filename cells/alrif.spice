@@ -39,7 +39,7 @@ Xterm_5 n5n n5p n5p n5n vcm vbn vbcn vbp vbcp vdd vss gmcell
 Xc5 n5p n5n t0 t1 t2 r rb r0 r0b r1 r1b r2 r2b vss capbank_c1 ; one drawn size serves C1 and C5
 
 * OUTPUT BUFFER
-Xbuffer n5p n5n outp outn vbn vbp vdd vss buffer
+Xbuffer n5p n5n outp outn vbp vdd vss buffer
 
 * WIRE LOADS
 Xwn1p n1p vss cparasitic c=20f ; four cells and the bank
