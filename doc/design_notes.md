@@ -795,6 +795,18 @@ the sampled voltages to seven digits, 0.1 uV or 0.0003 LSB.
   time at tt with the single follower. The tone's phase now puts the output's
   peak among the measured tracks, and 0.7 us (about 90 s) is enough, because
   the start-up response of the filter is the same in all three copies.
+- With its sinks on the filter's vbn, the first two-stage buffer broke the
+  whole filter's operating point at range 1: at ff_cold (psrr and the trim
+  search's range-1 pass) and at tt under mismatch (two of ten psrr samples)
+  dynamic and true gmin stepping and source stepping failed, and the
+  pseudo-transient that followed took over 8 minutes or stopped on a time step
+  too small in the en level shifter. With the single follower the same deck
+  converged in 5.7 s. With the sinks' gates on an ideal 0.7 V, or with a
+  nodeset on vbn, ff_cold converged, and without the output pair it converged
+  too. The sinks now mirror a diode of their own (XDK, six of their fingers)
+  fed by one vbp unit (XMB), which gives the same 28.5 uA. The failing ff_cold
+  and tt cases then converged in about 4 s of gmin stepping, and the buffer no
+  longer takes vbn.
 
 
 ## Drawn output buffer
