@@ -314,6 +314,47 @@ def mismatch_table(records, specs, matched, sampled, run):
         print(f"| {base} | {nominal[base]['value']:.4g} | {len(samples[base])} | {worst['value']:.4g} | {run} |")
 
 
+# Columns of the sampler table, by row name before its corner group.
+SAMPLER = (
+    ("sampler_error_vss_", "Error after a reset to vss (LSB)", "{:.3f}"),
+    ("sampler_error_vdd_", "Error after a reset to vdd (LSB)", "{:.3f}"),
+    ("sampler_n5_excursion_", "n5 common-mode excursion (mV)", "{:.1f}"),
+    ("sampler_tail_headroom_", "Least tail Vds on n5 (V)", "{:.3f}"),
+)
+
+
+def sampler_table(records, corners, run):
+    """One line a corner and code of the sampler rows, whose names end in their corner group."""
+    found = {}
+    for record in records:
+        column = next((index for index, (prefix, _, _) in enumerate(SAMPLER) if record["row"].startswith(prefix)), None)
+        if column is None:
+            continue
+        corner, _, setting = record["where"].partition(" ")
+        name, equals, code = setting.partition("=")
+        try:
+            code = int(float(code))
+        except ValueError:
+            code = None
+        if corner not in corners or name != "code" or not equals or code is None:
+            raise SystemExit(f"row {record['row']} at {record['where']} is not at a corner and a code")
+        values = found.setdefault((corner, code), {})
+        if column in values:
+            raise SystemExit(f"{SAMPLER[column][0]}* has two values at {record['where']}")
+        values[column] = record["value"]
+    if not found:
+        raise SystemExit("no sampler value")
+    print("| Corner | Code | " + " | ".join(title for _, title, _ in SAMPLER) + " | Run |")
+    print("|---" * (len(SAMPLER) + 3) + "|")
+    for corner, code in sorted(found, key=lambda key: (key[0] != "tt", key[0], -key[1])):
+        values = found[corner, code]
+        missing = [SAMPLER[column][0] for column in range(len(SAMPLER)) if column not in values]
+        if missing:
+            raise SystemExit(f"{corner} code {code} has no value for {', '.join(name + '*' for name in missing)}")
+        cells = " | ".join(SAMPLER[column][2].format(values[column]) for column in range(len(SAMPLER)))
+        print(f"| {corner} | {code} | {cells} | {run} |")
+
+
 def corner_names(config):
     data = tomllib.loads(config.read_text())
     names = set()
@@ -331,6 +372,7 @@ def main(argv=None):
     parser.add_argument("--range1", action="store_true", help="the same over the corners, for the range-1 rows")
     parser.add_argument("--trim", action="store_true", help="code chosen at each corner")
     parser.add_argument("--corners", metavar="ROWS", help="comma-separated rows, one line a corner")
+    parser.add_argument("--sampler", action="store_true", help="the sampler rows, one line a corner and code")
     parser.add_argument("--mismatch", metavar="ROW,SAMPLED",
                         help="a row's matched value beside the worst sample of its mismatch row, one line a corner")
     args = parser.parse_args(argv)
@@ -342,7 +384,9 @@ def main(argv=None):
         if record["row"] not in specs:
             raise SystemExit(f"{args.values}: row {record['row']} is not in the configuration")
     drawn = drawn_benches(ROOT / "signoff/alrif.toml")
-    if args.mismatch:
+    if args.sampler:
+        sampler_table(records, corner_names(ROOT / "signoff/alrif.toml"), args.run)
+    elif args.mismatch:
         names = args.mismatch.split(",")
         if len(names) != 2 or any(name not in specs for name in names):
             raise SystemExit(f"--mismatch needs two rows of the configuration, not {args.mismatch}")

@@ -282,3 +282,40 @@ def test_mismatch_table_fails_on_bad_input(tmp_path, lines, message):
     result = table(path, "test run", "--mismatch", "psrr_1mhz,psrr_mismatch")
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# SAMPLER
+def sampler_lines(output):
+    return [[field.strip() for field in line.strip("|").split("|")] for line in output.splitlines()[2:]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sampler_table_one_line_a_corner_and_code(cases, tmp_path, reverse):
+    lines = (cases / "values_sampler.csv").read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines[:1] + (lines[:0:-1] if reverse else lines[1:])) + "\n")
+    result = table(path, "test run", "--sampler")
+    assert result.returncode == 0, result.stderr
+    found = sampler_lines(result.stdout)
+    assert [line[:2] for line in found] == [["tt", "3"], ["tt", "0"], ["ss_cold", "1"], ["ss_cold", "0"]]
+    # ss_cold code 0 keeps its own values: 0.2 LSB after vss and 0.046 after vdd, not swapped
+    assert found[3][2:6] == ["0.200", "0.046", "15.6", "0.298"]
+    assert found[0][6] == "test run"
+
+
+def test_sampler_table_refuses_a_missing_column(cases, tmp_path):
+    lines = [line for line in (cases / "values_sampler.csv").read_text().splitlines()
+             if not line.startswith("sampler_tail_headroom_tt,tt code=0")]
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join(lines) + "\n")
+    result = table(path, "test run", "--sampler")
+    assert result.returncode != 0
+    assert "tt code 0 has no value for sampler_tail_headroom_*" in result.stderr
+
+
+def test_sampler_table_refuses_a_value_without_a_code(cases, tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text((cases / "values_sampler.csv").read_text() + "sampler_error_vss_tt,tt,0.02,LSB,schematic\n")
+    result = table(path, "test run", "--sampler")
+    assert result.returncode != 0
+    assert "is not at a corner and a code" in result.stderr
