@@ -16,7 +16,8 @@ BAR_VIA = 0.45       # second via row on a wide track
 EDGE = 51.6          # vss columns, from the axis
 AP_X = 3.0
 CP_X = 47.8
-VBN_X = 44.6
+GK_X = 1.8
+SINK_GAP = 1.5    # sink island to the diode island, past the oxide markers' spacing
 
 
 def other(entry):
@@ -167,28 +168,38 @@ for outer, inner, net in ((xdp[0], xdn[0], "xp"), (xdp[1], xdn[1], "xn")):
     inner.above[net].xs = []
 row2_top = shift_boxes[0][1][3] + RING
 
-# SINKS
-# XMK in two rows of nine fingers a side, each row on its ptap strip.
+# SINKS AND THEIR DIODE
+# XMK in two rows of nine fingers a side, each row on its ptap strip, with
+# three fingers of the diode XDK at the axis. The diode's stripes in the upper
+# row mirror those in the lower one.
 sink_rows = []
+diode_rows = []
+diode_width = island_width(3, 4)
 y = row2_top + 1.0
-for nets in (interleave("vss", ["cp"] * 4) + ["cp"], ["cp"] + interleave("vss", ["cp"] * 4)):
+for nets, diode in ((interleave("vss", ["cp"] * 4) + ["cp"], ["vss", "gk", "vss", "gk"]),
+                    (["cp"] + interleave("vss", ["cp"] * 4), ["gk", "vss", "gk", "vss"])):
     tap = draw.ptap_strip(-TAP_X, TAP_X, y)
-    y0 = y + 0.78 + 0.3 + bottom_for(["vbn"])
-    rows = pair("n", (nets, ["vbn"] * 9, 156 / 18, 4), -1.5, y0, ["vbn"], ["vss", "cp"])
+    y0 = y + 0.78 + 0.3 + bottom_for(["gk"])
+    rows = pair("n", (nets, ["gk"] * 9, 156 / 18, 4), -(diode_width / 2 + SINK_GAP), y0, ["gk"], ["vss", "cp"])
+    xdk = draw.mos_row("n", [(diode, ["gk"] * 3, 156 / 18, 4)], y0, ["gk"], ["vss", "gk"])
     for row in rows:
         row.tap = tap
-        row.below["vbn"].xs.append(0.0)       # both sides' gates meet at the axis
+        row.below["gk"].xs.append(0.0)        # both sides' gates meet at the axis
+        row.above["vss"].xs += xdk.above["vss"].xs
+    xdk.above["vss"].xs = []
     sink_rows.append(rows)
+    diode_rows.append(xdk)
     y = rows[0].top + 0.3
 
 # INPUT FOLLOWERS AND THEIR SOURCES
-# XMS of both sides share one well on vdd at the axis. XM1 sits in its own
-# well at each end, its gate track at the top left and right, far from the
-# output tracks.
+# XMS of both sides and XMB between them share one well on vdd at the axis.
+# XM1 sits in its own well at each end, its gate track at the top left and
+# right, far from the output tracks.
 y5 = y + bottom_for(["vbp"]) + 1.0
 xms = draw.mos_row("p", [(["ap", "vdd", "ap", "vdd"], ["vbp"] * 3, 10, 2),
+                         (["vdd", "gk", "vdd"], ["vbp"] * 2, 5, 2),
                          (["vdd", "an", "vdd", "an"], ["vbp"] * 3, 10, 2)],
-                   y5, ["vbp"], [("vss", "vdd"), ("ap", "an")], gap=3.0)
+                   y5, ["vbp"], [("vss", "vdd"), ("ap", "an", "gk")], gap=3.0)
 xms_well = (xms.x0 - 0.62, xms.x1 + 0.62)
 xm1_right = xms_well[0] - WELL_GAP - 0.62
 # XM1's fingers are 4 um shorter than XMS's, so it stands 4 um higher and
@@ -220,7 +231,10 @@ for sign, index in ((-1, 0), (1, 1)):
     draw.column(a, sign * AP_X, [xmn[index].below[a], xdn[index].below[a], xms.above[a]])
     draw.column(c, sign * CP_X, [xmp[index].below[c], xdp[index].below[c], xdp[index].above[c]]
                 + [rows[index].above[c] for rows in sink_rows])
-    draw.column("vbn", sign * VBN_X, [rows[index].below["vbn"] for rows in sink_rows])
+    gk_stops = []
+    for rows, xdk in zip(sink_rows, diode_rows):
+        gk_stops += [rows[index].below["gk"], xdk.above["gk"]]
+    draw.column("gk", sign * GK_X, gk_stops + [xms.above["gk"]])
 draw.check_columns()
 draw.draw_tracks()
 for track in wide:
@@ -229,11 +243,12 @@ for track in wide:
 # PORTS AND PROBED NETS
 labels = [("inp", xm1[0].below["inp"]), ("inn", xm1[1].below["inn"]),
           ("outp", xmp[0].above["outp"]), ("outn", xmp[1].above["outn"]),
-          ("vbn", sink_rows[0][0].below["vbn"]), ("vbp", xms.below["vbp"]),
+          ("vbp", xms.below["vbp"]),
           ("vdd", ntap), ("vss", bottom_tap),
           ("ap", xms.above["ap"]), ("an", xms.above["an"]),
           ("xp", xdp[0].above["xp"]), ("xn", xdp[1].above["xn"]),
-          ("cp", sink_rows[0][0].above["cp"]), ("cn", sink_rows[0][1].above["cn"])]
+          ("cp", sink_rows[0][0].above["cp"]), ("cn", sink_rows[0][1].above["cn"]),
+          ("gk", xms.above["gk"])]
 for net, track in labels:
     draw.label_track(net, track)
 

@@ -875,3 +875,39 @@ took 392 s of CPU time for its five codes at tt.
   xota_sn, the names of the flattened extracted gmcell, which do not exist in
   the schematic's hierarchy. The deck still ran to its end, so the schematic
   column above is read from its logs, and the least tail Vds could not be read.
+
+### Sink diode
+
+The sinks now mirror a diode of their own, so the vbn port and its columns are
+gone. The diode XDK is drawn as three fingers in each sink row, centred on the
+axis 1.5 um from the sinks' islands, and its stripes in the upper row are the
+mirror image of those in the lower one. Its gates share the sinks' gate track,
+which now runs across the whole row. XMB stands between XMSp and XMSn in their
+n-well as vdd, gk, vdd with two 5 um fingers. A gk column on Metal3 at 1.8 um
+each side of the axis joins XMB's drain, XDK's drains and the gate tracks of
+both sink rows, and gk is labelled on the XMS row.
+
+The sinks moved outwards into the room of the old vbn columns and XM1 moved
+4 um outwards, so the cell keeps its 104.8 x 72.0 um (7545.6 um2). Wiring
+capacitance is 468.9 fF, of which 200 fF is gk to vss. `signoff run
+signoff/buffer.toml` passed drc, lvs, pex and its row (run folder
+build/signoff/buffer), and `make rules` reports zero.
+
+| Corner | Gain (dB) | Bandwidth (MHz) | Output CM (V) |
+|---|---|---|---|
+| tt, extracted | -0.141 | 116.6 | 1.424 |
+| ss_hot, extracted | -0.147 | 95.4 | 1.408 |
+| ff_cold, extracted | -0.139 | 134.0 | 1.426 |
+
+In the filter at tt with the extracted buffer:
+
+| Figure at tt | Extracted buffer | Schematic |
+|---|---|---|
+| buffer gain_db / bandwidth_mhz | -0.1441 / 117.3 | -0.1441 / 111.1 |
+| buffer buffer_vsd_peak_v / buffer_sink_vds_peak_v | 1.1072 / 0.4785 | 1.1073 / 0.4784 |
+| buffer output_cm_v / buffer_ua | 1.3574 / 351.5 | 1.3574 / 351.5 |
+| bias vcm_v / buffer_vsd_v / buffer_sink_vds_v | 1.3322 / 1.1738 / 0.5596 | not run |
+
+The lower buffer current (351.5 against 385.8 uA) and the higher sink Vds come
+from the new bias, since the schematic gives the same values. The sampler bench
+and the other corners of the filter were not run again.
