@@ -24,6 +24,7 @@ CIRCUIT = """
 .include {root}/cells/gyrator.spice
 .include {root}/cells/alrif.spice
 .include {root}/benches/fixture.spice
+.include {root}/benches/hints.spice
 .param code=3 range=0
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acin=1 dcm={dcm} code={{code}} range={{range}} powered=1
@@ -57,16 +58,24 @@ def boundary_lines(cscale):
     return "\n".join(lines)
 
 
-# Gmin stepping and source stepping first; where they fail, a pseudo-transient
-# with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
-# up. The plain Newton try is skipped: gmin stepping that starts from its failed
-# end took 56 s at ss_cold, against 6 s from the start. Each pass starts from
-# reset, because ngspice keeps the sources at the start of the ramp after a
-# pseudo-transient.
-OPERATING_POINT = "optran 0 1 1 10n 20u 5u"
+# Gmin stepping and source stepping first, about 5 s a pass. The plain Newton
+# try is skipped: gmin stepping that starts from its failed end took 56 s at
+# ss_cold, against 6 s from the start. reset drops the setting, so every pass
+# gives it again.
+OPERATING_POINT = "optran 0 1 1 100n 10u 0"
+
+# With the buffer, shifters and gates extracted, gmin and source stepping fail
+# in a few passes out of a hundred, and the pseudo-transient that starts from
+# where they stopped then stops on a time step too small. Such a pass is run
+# again in a fresh ngspice, first with every operating point from the
+# pseudo-transient alone (10 us in 100 ns steps from rest, about 10 s a pass),
+# then with gmin stepping on a 1 Tohm shunt at every node in place of 100 Tohm.
+FALLBACK_OPERATING_POINT = "optran 0 0 0 100n 10u 0"
+SHUNT = re.compile(r"\brshunt=\S+", re.IGNORECASE)
 
 PASS = """alterparam code={code}
 reset{temp}
+{operating_point}
 {sweep}
 let gain = db((v(outp) - v(outn))/(v(inp) - v(inn)))
 wrdata {name}_{code}.txt gain"""
@@ -104,24 +113,38 @@ def search_header(text):
     return "\n".join(lines)
 
 
+class PassFailed(Exception):
+    pass
+
+
 class Simulator:
     """One ngspice process driven through its pipe, so the search can choose each code
     from the last result and every pass keeps the one mismatch draw of the run."""
 
     def __init__(self, folder, deck):
         self.folder = folder
+        self.deck = deck
         self.count = 0
+        self.settings = []
+        shunt = deck.with_name(deck.stem + "_shunt" + deck.suffix)
+        shunt.write_text(SHUNT.sub("rshunt=1e12", deck.read_text()))
+        self.paths = [(OPERATING_POINT, deck), (FALLBACK_OPERATING_POINT, deck), (OPERATING_POINT, shunt)]
+        self.operating_point, self.loaded = self.paths.pop(0)
         self.log = open(folder / "ac_trim.log", "w")
+        self.start()
+
+    def start(self):
         self.process = subprocess.Popen(
-            ["ngspice", "-p", deck.name],
-            cwd=folder,
+            ["ngspice", "-p", self.loaded.name],
+            cwd=self.folder,
             stdin=subprocess.PIPE,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
             bufsize=1,
         )
-        self.run(OPERATING_POINT)
+        for commands in self.settings:
+            self.checked(commands)
 
     def run(self, commands):
         self.count += 1
@@ -131,13 +154,24 @@ class Simulator:
         for line in self.process.stdout:
             self.log.write(line)
             if line.strip() == marker:
-                break
+                return
             if FAILURE.search(line):
-                self.close()
-                raise SystemExit(f"ac_trim: ngspice failed: {line.strip()}, see {self.folder / 'ac_trim.log'}")
-        else:
-            self.close()
-            raise SystemExit(f"ac_trim: ngspice stopped with code {self.process.wait()}, see {self.folder / 'ac_trim.log'}")
+                self.stop()
+                raise PassFailed(f"ngspice failed: {line.strip()}")
+        code = self.stop()
+        raise PassFailed(f"ngspice stopped with code {code}")
+
+    def set(self, commands):
+        """Parameters that hold for every later pass, given again after a restart."""
+        self.settings.append(commands)
+        self.checked(commands)
+
+    def checked(self, commands):
+        try:
+            self.run(commands)
+        except PassFailed as failure:
+            self.log.close()
+            raise SystemExit(f"ac_trim: {failure}, see {self.folder / 'ac_trim.log'}") from None
 
     def response(self, code, name, temp=None, sweep=SWEEP):
         # reset reads the deck again, with its own .temp, so another
@@ -145,15 +179,33 @@ class Simulator:
         path = self.folder / f"{name}_{code}.txt"
         path.unlink(missing_ok=True)
         temp = "" if temp is None else f"\noption temp={temp}"
-        self.run(PASS.format(code=code, temp=temp, sweep=sweep, name=name))
+        while True:
+            try:
+                self.run(PASS.format(code=code, temp=temp, operating_point=self.operating_point, sweep=sweep,
+                                     name=name))
+                break
+            except PassFailed as failure:
+                if not self.paths:
+                    self.log.close()
+                    raise SystemExit(f"ac_trim: {failure} every way, see {self.folder / 'ac_trim.log'}") from None
+                self.operating_point, self.loaded = self.paths.pop(0)
+                self.log.write(f"ac_trim: {failure}; the pass runs again with {self.operating_point} on "
+                               f"{self.loaded.name}\n")
+                self.start()
+                path.unlink(missing_ok=True)
         data = read_wrdata(path, 2)
         return data[:, 0], data[:, 1]
 
-    def close(self):
+    def stop(self):
+        # ngspice may still be printing after a failure, so its output is read
+        # to the end while it quits; a full pipe would block it for good.
         if self.process.poll() is None:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.close()
-            self.process.wait()
+            remaining, _ = self.process.communicate("quit\n")
+            self.log.write(remaining or "")
+        return self.process.wait()
+
+    def close(self):
+        self.stop()
         self.log.close()
 
 
@@ -210,7 +262,7 @@ def main():
         if same:
             at_corner = search
         else:
-            simulator.run(f"alterparam vdd={vdd}\nalterparam vddd={vddd}")
+            simulator.set(f"alterparam vdd={vdd}\nalterparam vddd={vddd}")
             at_corner = {c: simulator.response(c, "corner", temp) for c in shown}
 
         # RANGE 1 AT THE SAME CODE
@@ -218,7 +270,7 @@ def main():
         # common-mode ends leave it out.
         range1 = None
         if dcm == 0:
-            simulator.run("alterparam range=1")
+            simulator.set("alterparam range=1")
             range1 = simulator.response(code, "range1", None if same else temp)
     finally:
         simulator.close()

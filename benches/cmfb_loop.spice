@@ -108,12 +108,14 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 
 .control
 * OPERATING POINT
-* Gmin stepping and source stepping first; where they fail, a pseudo-transient
-* with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
-* up. The plain Newton try is skipped: gmin stepping that starts from its failed
-* end took 56 s at ss_cold, against 6 s from the start. Every ac below solves
+* Gmin stepping and source stepping first; where they fail, ngspice's
+* pseudo-transient over 10 us in 100 ns steps. With a 5 us supply ramp in 10 ns
+* steps the pseudo-transient ran for minutes, or stopped on a time step too
+* small, once the buffer, shifters and gates were extracted. The plain Newton
+* try is skipped: gmin stepping that starts from its failed end took 56 s at
+* ss_cold, against 6 s from the start. Every ac below solves
 * the operating point again.
-optran 0 1 1 10n 20u 5u
+optran 0 1 1 100n 10u 0
 
 * RANGES
 * The range pin is switched by the dc value of the fixture's control source.

@@ -2,19 +2,22 @@ Alrif headroom of every tail and of the buffer's sources at the operating point
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
+.include benches/hints.spice
+.param code=3 range=0
 .option method=gear klu
 
 * The input sits at vcm, trim is code 3 and the ADC load is the fixture's.
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture powered=1
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture code={code} range={range} powered=1
 
 .control
 * OPERATING POINT
-* Gmin stepping and source stepping first; where they fail, a pseudo-transient
-* with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
-* up. The plain Newton try is skipped: gmin stepping that starts from its failed
-* end took 56 s at ss_cold, against 6 s from the start.
-optran 0 1 1 10n 20u 5u
+* Gmin stepping and source stepping, about 5 s. The plain Newton try is
+* skipped: gmin stepping that starts from its failed end took 56 s at ss_cold,
+* against 6 s from the start. benches/run_deck.py runs this deck first with
+* ngspice's pseudo-transient alone in place of this line, then as written,
+* then on a lower shunt, until one converges.
+optran 0 1 1 100n 10u 0
 op
 
 * TAILS OF EVERY CELL

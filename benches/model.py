@@ -24,6 +24,7 @@ CIRCUIT = """
 .include {root}/cells/gyrator.spice
 .include {root}/cells/alrif.spice
 .include {root}/benches/fixture.spice
+.include {root}/benches/hints.spice
 .param code=3
 .param range=0
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
@@ -60,7 +61,7 @@ def transistor_responses(folder, header, netlist, cases=CASES):
     responses = {}
     try:
         for doubled in sorted({doubled for doubled, _ in cases}):
-            simulator.run(f"alterparam range={doubled}")
+            simulator.set(f"alterparam range={doubled}")
             for code in [code for other, code in cases if other == doubled]:
                 responses[doubled, code] = simulator.response(code, f"transistors_range{doubled}_ac", sweep=SWEEP)
     finally:

@@ -2,11 +2,12 @@ Alrif integrated output noise to 2 MHz, or to 1 MHz at range 1
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-.param range=0
+.include benches/hints.spice
+.param code=3 range=0
 .csparam selected_range={range}
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acin=1 powered=1 range={range}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acin=1 powered=1 code={code} range={range}
 
 * POLY RESISTOR NOISE CHECK
 * The kit's rppd is compared with an ideal resistor, so a silent model is caught.
@@ -23,15 +24,16 @@ Rideal_in rideal_in rideal 1e12
 
 .control
 * OPERATING POINT
-* Gmin stepping and source stepping first; where they fail, a pseudo-transient
-* with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
-* up. The plain Newton try is skipped: gmin stepping that starts from its failed
-* end took 56 s at ss_cold, against 6 s from the start.
+* Gmin stepping and source stepping, about 5 s. The plain Newton try is
+* skipped: gmin stepping that starts from its failed end took 56 s at ss_cold,
+* against 6 s from the start. benches/run_deck.py runs this deck first with
+* ngspice's pseudo-transient alone in place of this line, then as written,
+* then on a lower shunt, until one converges.
 * The operating point is almost all of this bench's time, so the filter is
 * solved once and every figure of the filter comes from that one analysis. A
 * reset would also drop the optran setting, and the next operating point then
 * took 3 to 4 minutes at ss_cold.
-optran 0 1 1 10n 20u 5u
+optran 0 1 1 100n 10u 0
 
 * OUTPUT NOISE AND SIGNAL GAIN
 * The noise analysis solves the signal path at every frequency with a unit

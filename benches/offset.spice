@@ -11,8 +11,8 @@ Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fix
 
 .control
 * OPERATING POINT
-* Found as in the psrr bench: gmin and source stepping, then the supply ramp.
-optran 0 1 1 10n 20u 5u
+* Found as in the psrr bench: gmin and source stepping, then the pseudo-transient.
+optran 0 1 1 100n 10u 0
 op
 let offset = 1000*(v(outp) - v(outn))
 echo "offset_mv = $&offset"

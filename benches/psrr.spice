@@ -2,24 +2,26 @@ Alrif rejection of 1 MHz ripple on vdd
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
-.param dcm=0 range=0 signal=0
+.include benches/hints.spice
+.param dcm=0 code=3 range=0 signal=0
 .csparam selected_range={range}
 .csparam signal_path={signal}
 
 * One operating point a run: signal=0 puts the ripple on vdd, signal=1 the
 * differential tone on the input, at the same operating point.
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acvdd={1 - signal} acin={signal} dcm={dcm} range={range} powered=1
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture acvdd={1 - signal} acin={signal} dcm={dcm} code={code} range={range} powered=1
 
 .option method=gear klu
 
 .control
 * OPERATING POINT
-* Gmin stepping and source stepping first; where they fail, a pseudo-transient
-* with the supplies ramped over 5 us in 10 ns steps (gear), as the chip powers
-* up. The plain Newton try is skipped: gmin stepping that starts from its failed
-* end took 56 s at ss_cold, against 6 s from the start.
-optran 0 1 1 10n 20u 5u
+* Gmin stepping and source stepping, about 5 s. The plain Newton try is
+* skipped: gmin stepping that starts from its failed end took 56 s at ss_cold,
+* against 6 s from the start. benches/run_deck.py runs this deck first with
+* ngspice's pseudo-transient alone in place of this line, then as written,
+* then on a lower shunt, until one converges.
+optran 0 1 1 100n 10u 0
 
 if signal_path eq 0
   * RIPPLE ON VDD

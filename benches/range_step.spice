@@ -2,6 +2,7 @@ Alrif range change while a 100 kHz tone runs
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
+.include benches/hints.spice
 .option method=gear reltol=1e-4 klu
 
 * TIMING
@@ -10,11 +11,12 @@ Alrif range change while a 100 kHz tone runs
 * which is a settling time of up to 10 us and the two steady periods that the
 * measurement needs.
 .param trange=15u trange2=45u tstop=75u
+.param code=3 range=0
 .csparam tstop={tstop}
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
 Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture amp=0.3 freq=100k
-+ range=0 trange={trange} trange2={trange2}
++ code={code} range={range} trange={trange} trange2={trange2}
 
 * SETTLING
 * After each change the output is settled from the last instant at which the

@@ -93,9 +93,9 @@ save adcp_ref adcn_ref adcp_low adcn_low adcp_high adcn_high
 + vdd_low_source vddd_source i(vvdd_low) i(vvddd)
 
 * OPERATING POINT
-* As in the psrr bench: where gmin and source stepping fail, a pseudo-transient
-* ramps the supplies over 5 us.
-optran 0 1 1 10n 20u 5u
+* As in the psrr bench, benches/run_deck.py tries the pseudo-transient alone,
+* then this line's gmin and source stepping, then a lower shunt.
+optran 0 1 1 100n 10u 0
 
 * TRACKS
 * The tolerance is a parameter so that one run can show that a ten times tighter

@@ -2,11 +2,13 @@ Alrif start-up: supply ramp, en edge, and VDD after en
 .include cells/gyrator.spice
 .include cells/alrif.spice
 .include benches/fixture.spice
+.include benches/hints.spice
+.param code=3 range=0
 .param tvdd=0 tvddd=0 ten=1n tramp=10u
 .option method=gear reltol=1e-4 klu
 
 Xdut inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 alrif
-Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture tvdd={tvdd} tvddd={tvddd} ten={ten} tramp={tramp}
+Xfixture inp inn outp outn vcm en trim2 trim1 trim0 range bias_ok vdd vddd 0 fixture code={code} range={range} tvdd={tvdd} tvddd={tvddd} ten={ten} tramp={tramp}
 
 .control
 save v(outp) v(outn) v(bias_ok) v(vddd) v(vcm) v(vdd)

@@ -317,20 +317,28 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        side of n5, whose floating bank holds little common-mode capacitance,
        so n5 dips 0.15 to 0.4 V and the tails of the two cells on n5 reach
        triode.
-     - A small follower on n5 with a class-AB output stage behind it, or more
-       common-mode capacitance on n5. Not built yet: it belongs to the output
-       buffer step.
-     - Not covered yet. The sampler bench and its rows (error at both resets,
-       n5's common-mode excursion, least tail Vds on n5) come with the new
-       buffer.
+     - A small PMOS follower on n5 (a third of the old gate) and a class-AB
+       pair of followers behind it, whose isolated NMOS sources and PMOS sinks
+       the reset charge; every device of the signal path has its bulk on its
+       source. More common-mode capacitance on n5 was not needed.
+     - The sampler bench (the whole filter, 2 pF per side through a switched
+       100 ohm, 50 ns track at 10 MS/s, reset to vss and to vdd) at every
+       corner, at its trim code and at code 0: ``sampler_error_vss_*`` and
+       ``sampler_error_vdd_*`` (at most 0.5 LSB), ``sampler_tail_headroom_*``
+       (at least 0.15 V) and ``sampler_n5_excursion_*`` (reported), CI run of
+       CI_RUN.
    * - R7-2
      - serious
      - One follower at about 250 uA loses about 0.14 V of headroom at
        ss_hot_lowres, and widening it makes R7-1 worse.
-     - That candidate is dropped. Not built yet: the buffer's rows are
-       rewritten with the new buffer.
-     - Not covered yet. Today's ``buffer_headroom_peak`` and its mismatch row
-       hold the present follower.
+     - That candidate is dropped. The input follower keeps the old current
+       density, so its current source keeps its headroom, and the output pair
+       idles at about four times the level shift's current.
+     - ``buffer_headroom_peak`` and its mismatch row (the input followers'
+       sources, 0.45 V, worst at ss_hot_lowres), ``buffer_sink_headroom_peak``
+       and its mismatch row (the level-shift sinks, 0.2 V, worst at ss_cold),
+       ``buffer_follower_headroom_peak``, ``buffer_gain`` and
+       ``buffer_bandwidth`` at every corner, CI run of CI_RUN.
    * - R7-3
      - serious
      - A fault patched into a drawing script fails LVS, so every bench stops

@@ -11,7 +11,9 @@ sensitivity to element errors. Every transconductor is the same fully
 differential cell of 50 uS, a source-degenerated NMOS pair with its own
 proportional CMFB. Each floating inductor is a gyrator of four cells around one
 capacitor bank. A 3-bit code switches capacitance at every node to trim the
-corner, and a pair of PMOS source followers drives the ADC. The range pin
+corner, and a two-stage source follower per side drives the ADC's sampler: a
+small PMOS follower on the last ladder node and a class-AB pair of followers
+behind it, which source and sink the sampler's reset charge. The range pin
 doubles every node capacitance at every code, which moves the corner to
 1.0 MHz with the same trim code. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
@@ -32,7 +34,7 @@ doubles every node capacitance at every code, which moves the corner to
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
 | inp, inn | input | VDD | differential input, common mode vcm +/- 0.1 V, 300 mVpp differential nominal |
-| outp, outn | output | VDD | to the ADC (2 pF per side), common mode about vcm plus one PMOS Vsg |
+| outp, outn | output | VDD | to the ADC's sampler (2 pF per side through about 100 ohm, reset to either rail), common mode about vcm (1.3 to 1.6 V) |
 | vcm | output | VDD | common-mode reference for the driving stage, high impedance, at most 10 pF |
 | en | input | VDDD | 1 runs the filter, 0 turns every current off |
 | trim2, trim1, trim0 | input | VDDD | capacitor code trim[2:0], 3 is nominal, a higher code lowers the corner |
@@ -163,14 +165,15 @@ to the nearer limit, in the row's unit.
 
 ## Drawn cells
 
-The gmcell, the three bank sizes and the bias are laid out, each by a short
-klayout.db script on one module of drawing primitives (layout/primitives.py:
-boxes, vias, kit PCells, tracks and ties). `make extracted` draws every GDS,
-extracts it with capacitance only and merges the parallel fingers of Magic's
-netlist into one instance each. Every bench of the filter simulates those
-netlists in every position (twelve gmcells, five banks, one bias), and
-signoff's lvs and pex hold them to the layout. The level shifters, the range
-AND gates and the buffer are still schematic.
+Every block of the filter is laid out, each by a short klayout.db script on
+one module of drawing primitives (layout/primitives.py: boxes, vias, kit
+PCells, tracks, ties and the kit's isolation box). `make extracted` draws every
+GDS, extracts it with capacitance only and merges the parallel fingers of
+Magic's netlist into one instance each, leaving out the dummies whose every
+terminal sits on one supply. Every bench of the filter simulates those
+netlists in every position (twelve gmcells, five banks, the bias, five level
+shifters up and one down, three AND gates and the buffer), and signoff's lvs
+and pex hold them to the layout.
 
 | Cell | Drawn by | Size (um) | area_um2 |
 |---|---|---|---|
@@ -179,6 +182,11 @@ AND gates and the buffer are still schematic.
 | capbank_cl (CL2 and CL4) | layout/capbank.py | 281.8 x 97.0 | 27333 |
 | capbank_c3 | layout/capbank.py | 323.2 x 101.0 | 32645 |
 | bias | layout/bias.py | 59.6 x 102.9 | 6133.4 |
+| buffer | layout/buffer.py | 104.8 x 72.0 | 7545.6 |
+| levelup | layout/levelshift.py | 31.6 x 46.1 | 1455.5 |
+| leveldown | layout/levelshift.py | 9.6 x 19.6 | 188.3 |
+| andgate | layout/andgate.py | 24.76 x 28.41 | 703.4 |
+| isonmos (test cell, not in the filter) | layout/isonmos.py | 7.50 x 13.21 | 99.1 |
 
 The five banks take 114567 um2 together, against 0.12 mm2 in the plan.
 
@@ -201,6 +209,18 @@ The five banks take 114567 um2 together, against 0.12 mm2 in the plan.
   mirror and the start-up pull-up stack sit in the n-well above. The
   reference, Rcm and Rx strips stand side by side between a dummy rppd and a
   dummy rhigh strip.
+- Buffer: the n side is the mirror image of the p side. From the bottom up
+  stand the output pair, the level shift, the sinks with their diode at the
+  axis, and the input followers with their sources and the sink bias's vbp
+  unit. Each isolated NMOS (XMN, XDN) sits in its own isolation box with its
+  p-well on its source and the ring on vdd, and each PMOS of the signal path
+  in its own n-well on its source. The inputs enter at the top and the outputs
+  leave at the bottom, about 50 um apart, on wide Metal2 and Metal3.
+- Level shifters and AND gates: rows of small devices over their ties;
+  levelup's reset diodes each sit in a well of their own.
+- isonmos is the test cell on which an NMOS in the kit's isolation box was
+  first shown to extract with its bulk on its own p-well (drc, lvs and pex in
+  signoff/isonmos.toml).
 - Every dummy has its gate and both diffusions on one net, so LVS drops it.
 
 The sizes that a planted fault changes sit in tables of .param lines:
@@ -214,11 +234,17 @@ schematic includes and layout/bias.py reads.
 
 ![bias layout](doc/bias_layout.png)
 
-Each drawn cell has a configuration of its own (signoff/gmcell.toml,
-signoff/capbank_c1.toml, signoff/capbank_cl.toml, signoff/capbank_c3.toml,
-signoff/bias.toml) with drc, lvs, pex and one row on that cell at tt, ss_hot
-and ff_cold. `make rules` measures two of the kit's rules on every drawn GDS
-with the project's own script, layout/rules.py: every N+ area outside a well
+![buffer layout](doc/buffer_layout.png)
+
+![levelup and leveldown layouts](doc/levelshift_layout.png)
+
+![AND gate layout](doc/andgate_layout.png)
+
+Each drawn cell has a configuration of its own (signoff/CELL.toml for gmcell,
+capbank_c1, capbank_cl, capbank_c3, bias, buffer, levelup, leveldown, andgate
+and isonmos) with drc, lvs, pex and one row on that cell at tt, ss_hot and
+ff_cold. `make rules` measures two of the kit's rules on every drawn GDS with
+the project's own script, layout/rules.py: every N+ area outside a well
 within 20 um of a substrate tie (LU.b), and the space beside wide metal. Both
 must report zero.
 
@@ -249,7 +275,7 @@ verdict as its last line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is on the open list in `signoff/pending`.
 
 On a fresh machine with those tools, run the main job (the function bench at tt,
-after drawing and extracting the gmcell) and the tests, which install the Python
+after drawing and extracting every cell) and the tests, which install the Python
 packages that they import (NumPy, pytest, klayout and Matplotlib):
 
 ```
@@ -270,7 +296,7 @@ make test
 | `make thd-model` | THD of the model against amplitude at every corner (doc/thd_model.md) |
 | `make lock` | copies the locked limits in |
 
-`.ci/run` installs the packages, runs the tests, draws and extracts the gmcell,
+`.ci/run` installs the packages, runs the tests, draws and extracts every cell,
 runs `make rules`, then `signoff run` on every configuration in `signoff/`, and
 prints the open list and its wall time. doc/ci_time.md gives the CPU time of
 each bench.

@@ -11,7 +11,9 @@ transconductor is one fully differential cell of 50 uS with its own
 proportional CMFB. Each floating inductor is a gyrator of four cells around one
 capacitor bank. A 3-bit code switches capacitance at every node to trim the
 corner, the range pin doubles every node capacitance for a second corner at
-1.0 MHz, and a pair of PMOS source followers drives the ADC. A constant-gm bias
+1.0 MHz, and a two-stage source follower per side (a small PMOS follower on
+the last node and a class-AB pair of followers behind it) drives the ADC's
+sampler in both directions. A constant-gm bias
 with start-up sets every current and the common-mode reference vcm.
 
 ```
@@ -30,7 +32,7 @@ with start-up sets every current and the common-mode reference vcm.
 | Pin | Direction | Domain | Description |
 |---|---|---|---|
 | inp, inn | input | VDD | differential input, common mode vcm +/- 0.1 V, 300 mVpp differential nominal |
-| outp, outn | output | VDD | to the ADC (2 pF per side), common mode about vcm plus one PMOS Vsg |
+| outp, outn | output | VDD | to the ADC's sampler (2 pF per side through about 100 ohm, reset to either rail), common mode about vcm (see ADC sampler) |
 | vcm | output | VDD | common-mode reference for the driving stage, high impedance, at most 10 pF |
 | en | input | VDDD | 1 runs the filter, 0 turns every current off |
 | trim2, trim1, trim0 | input | VDDD | capacitor code trim[2:0], 3 is nominal, a higher code lowers the corner |
@@ -233,6 +235,33 @@ its MIM to the differential node; a range unit floats between the two sides
 and adds all of it, so the range section doubles the node with less MIM than
 the bank that it doubles.
 
+## ADC sampler
+
+The outputs drive the ADC's sampler directly. The sampler that the filter is
+specified to settle has 2 pF per side through a 100 ohm switch, tracks for
+50 ns at 10 MS/s, and resets both sides to one rail (vss or vdd) before every
+track. At every track start the reset capacitor pulls the outputs by up to
+2 V; the buffer's isolated NMOS follower sources that charge and its PMOS
+follower sinks it, so the output settles within a few nanoseconds in either
+direction, and the small input follower keeps the kick off the last ladder
+node n5.
+
+The sampler bench runs three copies of the whole filter on one input: one
+into a continuous 2 pF per side through 100 ohm, and two into the switched
+sampler, reset to vss and to vdd. The error of a sample is its differential
+voltage at the instant the switch starts to open, against the continuous
+copy's at the same instant, in LSB of 12 bits and 1.2 V (293 uV). The limit is
+0.5 LSB. Each corner runs at the code that the trim search chooses there and
+at code 0, where n5 has the least common-mode capacitance. n5's excursion is
+its common mode against the continuous copy's while the sampler runs; the tail
+Vds is the least of the two cells whose inputs sit on n5.
+
+SAMPLER_TABLE
+
+| Figure | Value | Run |
+|---|---|---|
+OUTPUT_TABLE
+
 ## Distortion and noise
 
 THD at 300 mVpp differential and 200 kHz is simulated on the transistors at
@@ -412,10 +441,8 @@ response.
 
 ## Layout
 
-The gmcell, the three bank sizes and the bias are drawn and extracted, and
-every figure of the filter above comes from their extracted netlists in every
-position. The level shifters, the range AND gates and the buffer are still
-schematic.
+Every block of the filter is drawn and extracted, and every figure of the
+filter above comes from their extracted netlists in every position.
 
 | Cell | Used as | Size (um) | Area (um2) |
 |---|---|---|---|
@@ -424,11 +451,23 @@ schematic.
 | capbank_cl | CL2 and CL4 | 281.8 x 97.0 | 27333 |
 | capbank_c3 | C3 | 323.2 x 101.0 | 32645 |
 | bias | bias generator | 59.6 x 102.9 | 6133.4 |
+| buffer | output buffer | 104.8 x 72.0 | 7545.6 |
+| levelup | en, trim[2:0] and range up to VDD | 31.6 x 46.1 | 1455.5 |
+| leveldown | bias_ok down to VDDD | 9.6 x 19.6 | 188.3 |
+| andgate | range AND each trim bit | 24.76 x 28.41 | 703.4 |
 
-The five banks take 114567 um2 in all.
+The five banks take 114567 um2 in all, and the cells of one filter 209528 um2
+(twelve gmcells, five banks, five levelup, three andgate and one each of the
+rest), before the wiring between them.
 
 ![gmcell layout](gmcell_layout.png)
 
 ![bank layouts, C1 at the bottom, then CL and C3](capbank_layout.png)
 
 ![bias layout](bias_layout.png)
+
+![buffer layout](buffer_layout.png)
+
+![levelup and leveldown layouts](levelshift_layout.png)
+
+![AND gate layout](andgate_layout.png)

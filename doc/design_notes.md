@@ -807,6 +807,40 @@ the sampled voltages to seven digits, 0.1 uV or 0.0003 LSB.
   fed by one vbp unit (XMB), which gives the same 28.5 uA. The failing ff_cold
   and tt cases then converged in about 4 s of gmin stepping, and the buffer no
   longer takes vbn.
+- That was not the end of it. With the level shifters, the AND gates and the
+  buffer all extracted, the operating point still failed gmin and source
+  stepping in a few runs: psrr at ff_cold range 1 and in samples 1 and 2 of
+  tt at range 1, and sample 3 of ff_cold at range 0. The pseudo-transient
+  that followed ran for over 8 minutes, or filled every node with NaN from the
+  en level shifter and stopped on a time step too small. Each case converged
+  when any one of the AND gates, the shifters or the output pair went back to
+  its schematic, and tt's failed again with the single follower, so no one
+  block is the cause. A 1 Tohm shunt on every node (`rshunt=1e12` in place of
+  1e14) mended some cases and broke others.
+- Every deck of the whole filter now includes benches/hints.spice: nodesets
+  for the latches of the level shifters and the AND gates at the logic levels
+  that the deck's code and range give, and for the ladder nodes, the outputs
+  and the bias lines near their typical levels. A nodeset only starts the
+  solve. With it the four failing psrr cases converged in 5 to 6 s of gmin
+  stepping, but two others that had converged without it failed instead, so
+  the hints do not end the trouble alone.
+- ngspice's pseudo-transient, which takes over where gmin and source stepping
+  fail, started from where they stopped and soon stopped on a time step too
+  small with NaN at the en level shifter. From rest (`optran 0 0 0 100n 10u 0`)
+  it converged on the cases that gmin stepping failed (about 10 s), but failed
+  at ff_cold, where gmin stepping converged. With a 5 us supply ramp in 10 ns
+  steps it ran for 8 minutes and more.
+- So the single-operating-point benches (psrr, noise, headroom) run their
+  decks through benches/run_deck.py: the pseudo-transient alone from rest
+  first (it fails within seconds at ff_cold), then gmin and source stepping,
+  then gmin stepping with a 1 Tohm shunt at every node, each in a fresh
+  ngspice. The trim search and the model bench keep gmin stepping first,
+  because they solve up to ten operating points a run, and restart a failing
+  pass on the other two paths. Where two paths converge they agree closely
+  (psrr at tt, range 1: 87.769 dB from the pseudo-transient, 87.773 dB from
+  gmin stepping), and every failing case met so far converged on one of them.
+  A first attempt that runs for minutes is not cut short, because the runs are
+  limited by count and not by time.
 
 
 ## Drawn output buffer
