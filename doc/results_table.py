@@ -75,7 +75,7 @@ MODEL_BENCHES = {"model": "model and", "logic_bench": "model and RTL", "logic_fl
 # Rows of the datasheet's electrical characteristics, in its order.
 DATASHEET = [
     "fc_trimmed", "fc_untrimmed", "dc_gain", "atten_10mhz", "function_corners", "psrr_1mhz", "cm_gain_1mhz",
-    "thd_200k", "noise", "power", "vcm", "gm_range", "cell_current", "gm_rout", "buffer_bandwidth",
+    "thd_200k", "noise", "power", "vcm", "gm_range", "cell_current", "gm_rout", "buffer_bandwidth", "output_cm",
     "trim_range_up", "trim_range_down", "cmfb_stability", "bias_startup", "bias_ok_rise_vdd", "bias_ok_fall_vdd",
     "model_fc", "model_fc_code0", "model_fc_code7", "model_dc_gain", "model_dc_gain_match",
 ]

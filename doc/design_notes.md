@@ -529,6 +529,10 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
   the static error of the proportional CMFB.
 - levelup holds its output low without VDDD through a divider of six PMOS diodes,
   which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+- The drawn levelup resets its output low within 22 ns of VDDD reaching zero
+  at ss_cold, but 1 fF more from in to reset_bias in a test deck stopped it
+  again (Drawn level shifters). A capacitor on reset_bias is the next thing to
+  try.
 
 ## Isolated NMOS test cell
 

@@ -38,7 +38,7 @@ of them fails CI. Each was found by running the case here.
   instead.
 - The model's fourth-order Runge-Kutta loop at its 1 ns step goes unstable, and
   gives NaN without an error, for a buffer bandwidth above about 440 MHz. The
-  buffer bench measures 50 to 60 MHz.
+  buffer bench measures about 95 to 137 MHz with the two-stage buffer.
 
 ## In the project's own benches
 
@@ -66,6 +66,22 @@ of them fails CI. Each was found by running the case here.
   none or another (doc/design_notes.md, Drawn bias). chgtol=1e-15 let every
   case through that was tried; the cause inside the solve was not found, so
   another corner or sample may meet it again.
+- With the buffer, the level shifters and the AND gates extracted, the whole
+  filter's operating point is fragile: gmin and source stepping fail in a few
+  runs out of a hundred, and which runs fail changes with any small change of
+  the netlist, the options or the hints (doc/design_notes.md, Output buffer
+  failures). benches/run_deck.py and the trim search's restart try three
+  paths in turn and met no run that failed all three, but the cause inside the
+  solve was not found. A first path that runs for minutes before it fails is
+  not cut short.
+- run_deck.py's first path takes the operating point from ngspice's
+  pseudo-transient, the state after 10 us from rest, not the DC solution. Where
+  both converged they differed by 0.004 dB of psrr (87.769 against 87.773 dB
+  at tt, range 1); the figures of the other benches on that path were not
+  compared with gmin stepping's.
+- The sampler bench reads the tails of the cells on n5 as xota_sp and xota_sn,
+  the names in the extracted gmcell. With `signoff sim --schematic` those nets
+  do not exist, so the least tail Vds reads as not measured there.
 - The extracted strays in cells/capbank_sizes.spice were fitted by hand-run
   rounds of extraction and simulation of each bank alone at tt, with a script
   that is not in the project. After a change of the drawing they must be fitted
