@@ -93,8 +93,9 @@ save adcp_ref adcn_ref adcp_low adcn_low adcp_high adcn_high
 + vdd_low_source vddd_source i(vvdd_low) i(vvddd)
 
 * OPERATING POINT
-* As in the psrr bench, benches/run_deck.py tries the pseudo-transient alone,
-* then this line's gmin and source stepping, then a lower shunt.
+* Gmin and source stepping. The pseudo-transient from rest, which the psrr
+* bench tries first, ran for over 15 minutes here at ss_hot with three copies
+* of the filter, while gmin stepping converged at every corner and code.
 optran 0 1 1 100n 10u 0
 
 * TRACKS
