@@ -26,8 +26,8 @@ Rideal_in rideal_in rideal 1e12
 * OPERATING POINT
 * Gmin stepping and source stepping, about 5 s. The plain Newton try is
 * skipped: gmin stepping that starts from its failed end took 56 s at ss_cold,
-* against 6 s from the start. benches/run_deck.py runs this deck first with
-* ngspice's pseudo-transient alone in place of this line, then as written,
+* against 6 s from the start. benches/run_deck.py runs this deck as written
+* first, then with ngspice's pseudo-transient alone in place of this line,
 * then on a lower shunt, until one converges.
 * The operating point is almost all of this bench's time, so the filter is
 * solved once and every figure of the filter comes from that one analysis. A

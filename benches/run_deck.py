@@ -21,6 +21,9 @@ ROOT = Path(__file__).resolve().parent.parent
 # every node in place of 100 Tohm. Each case that failed converged on one of
 # them, and where two converge they agree closely (psrr at tt, range 1:
 # 87.769 dB from the pseudo-transient, 87.773 dB from gmin stepping).
+# A deck that solves several operating points in one run (noise) puts gmin
+# stepping first (--gmin-first): its pseudo-transient failed at ff_cold once
+# for each analysis, 6.5 minutes in all.
 FALLBACK = "optran 0 0 0 100n 10u 0"
 OPTRAN = re.compile(r"^(\s*)optran\s[^\n]*$", re.MULTILINE | re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -81,8 +84,11 @@ def attempt(folder, name, text):
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
+    gmin_first = args[:1] == ["--gmin-first"]
+    if gmin_first:
+        args = args[1:]
     if len(args) != 1:
-        raise SystemExit("usage: run_deck.py DECK")
+        raise SystemExit("usage: run_deck.py [--gmin-first] DECK")
     source = ROOT / args[0]
     if not source.is_file():
         raise SystemExit(f"run_deck: no deck {source}")
@@ -101,6 +107,8 @@ def main(argv=None):
         ("run_gmin", text),
         ("run_shunt", SHUNT.sub("rshunt=1e12", text)),
     ]
+    if gmin_first:
+        attempts[:2] = attempts[1::-1]
     for name, variant in attempts:
         output, converged = attempt(folder, name, variant)
         if converged:

@@ -7,7 +7,7 @@ import pytest
 from conftest import ROOT
 
 
-def run(tmp_path, cases, failing, extra=None):
+def run(tmp_path, cases, failing, extra=None, options=()):
     header = tmp_path / "header.spice"
     header.write_text(".option reltol=1e-4 rshunt=1e14\n.param vdd=3.3\n")
     netlist = tmp_path / "cells.spice"
@@ -15,8 +15,15 @@ def run(tmp_path, cases, failing, extra=None):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                FAKE_FAILING=";".join(failing), PATH=f"{cases / 'fake_ngspice'}:{os.environ['PATH']}")
     env.update(extra or {})
-    return subprocess.run([sys.executable, str(ROOT / "benches" / "run_deck.py"), "tests/cases/run_deck.spice"],
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "run_deck.py"), *options, "tests/cases/run_deck.spice"],
                           cwd=ROOT, env=env, capture_output=True, text=True, timeout=60)
+
+
+def test_gmin_first_swaps_the_first_two_paths(tmp_path, cases):
+    result = run(tmp_path, cases, ["optran 0 1 1"], options=["--gmin-first"])
+    assert result.returncode == 0, result.stderr
+    assert "run_gmin.log failed" in result.stderr
+    assert sorted(path.name for path in tmp_path.glob("run_*.sp")) == ["run_gmin.sp", "run_transient.sp"]
 
 
 def test_converged_deck_runs_once(tmp_path, cases):

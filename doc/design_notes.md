@@ -834,11 +834,14 @@ the sampled voltages to seven digits, 0.1 uV or 0.0003 LSB.
   it converged on the cases that gmin stepping failed (about 10 s), but failed
   at ff_cold, where gmin stepping converged. With a 5 us supply ramp in 10 ns
   steps it ran for 8 minutes and more.
-- So the single-operating-point benches (psrr, noise, headroom) run their
-  decks through benches/run_deck.py: the pseudo-transient alone from rest
-  first (it fails within seconds at ff_cold), then gmin and source stepping,
-  then gmin stepping with a 1 Tohm shunt at every node, each in a fresh
-  ngspice. The trim search and the model bench keep gmin stepping first,
+- So psrr, noise and headroom run their decks through benches/run_deck.py:
+  the pseudo-transient alone from rest first (it fails within seconds at
+  ff_cold), then gmin and source stepping, then gmin stepping with a 1 Tohm
+  shunt at every node, each in a fresh ngspice. noise puts gmin stepping
+  first, because its pseudo-transient at ff_cold failed once for each of its
+  analyses (6.5 minutes), and the sampler stays a plain deck on gmin stepping,
+  because its pseudo-transient with three copies of the filter ran for over
+  15 minutes at ss_hot. The trim search and the model bench keep gmin stepping first,
   because they solve up to ten operating points a run, and restart a failing
   pass on the other two paths. Where two paths converge they agree closely
   (psrr at tt, range 1: 87.769 dB from the pseudo-transient, 87.773 dB from
