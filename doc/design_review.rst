@@ -326,7 +326,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        corner, at its trim code and at code 0: ``sampler_error_vss_*`` and
        ``sampler_error_vdd_*`` (at most 0.5 LSB), ``sampler_tail_headroom_*``
        (at least 0.15 V) and ``sampler_n5_excursion_*`` (reported), CI run of
-       9e7aac1.
+       90561fa.
    * - R7-2
      - serious
      - One follower at about 250 uA loses about 0.14 V of headroom at
@@ -338,7 +338,7 @@ running the range change at tt with the internal nodes saved. No limit of the sp
        sources, 0.45 V, worst at ss_hot_lowres), ``buffer_sink_headroom_peak``
        and its mismatch row (the level-shift sinks, 0.2 V, worst at ss_cold),
        ``buffer_follower_headroom_peak``, ``buffer_gain`` and
-       ``buffer_bandwidth`` at every corner, CI run of 9e7aac1.
+       ``buffer_bandwidth`` at every corner, CI run of 90561fa.
    * - R7-3
      - serious
      - A fault patched into a drawing script fails LVS, so every bench stops

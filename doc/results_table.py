@@ -403,7 +403,7 @@ def main(argv=None):
         datasheet_table(records, specs, pending, args.run, drawn, corner_names(ROOT / "signoff/alrif.toml"))
     elif args.range1:
         datasheet_table(records, specs, pending, args.run, drawn, corner_names(ROOT / "signoff/alrif.toml"),
-                        DATASHEET_RANGE1, swept=("range=1", "range=1.0"))
+                        DATASHEET_RANGE1, swept=("range=1", "range=1.0", "signal=1", "signal=1.0"))
     else:
         (full_table if args.full else summary_table)(records, specs, pending, args.run, drawn)
 

@@ -47,21 +47,20 @@ doubles every node capacitance at every code, which moves the corner to
 ## Results
 
 Every row of the specification and of the project's own configuration, one line
-a row with its worst value, as the CI sign-off run of commit e064882 on a clean
-clone printed it on 2026-12-25. Every configuration ended `SIGNOFF PASS`:
-signoff/alrif.toml with 86 of 86 spec items and the four planted faults (three
-in circuits, one in the logic) caught, and each drawn cell's own configuration
-(signoff/gmcell.toml, signoff/capbank_c1.toml, signoff/capbank_cl.toml,
-signoff/capbank_c3.toml, signoff/bias.toml) with drc, lvs, pex, its row and,
-where it has one, its planted fault. signoff/pending is empty. The whole of
-.ci/run (504 tests passed) took 1669 s of wall time on 8 cores and
-181 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME);
-doc/ci_time.md gives the CPU time of each bench. The commits after e064882
-change only documents and the pictures that they show.
+a row with its worst value, as the CI sign-off run of commit 90561fa on a clean
+clone printed it on 2026-12-26. Every configuration ended `SIGNOFF PASS`:
+signoff/alrif.toml with 102 of 102 spec items and the four planted faults
+(three in circuits, one in the logic) caught, and each drawn cell's own
+configuration (gmcell, capbank_c1, capbank_cl, capbank_c3, bias, buffer,
+levelup, leveldown, andgate and the isonmos test cell) with drc, lvs, pex, its
+row and, where it has one, its planted fault. signoff/pending is empty. The
+whole of .ci/run (521 tests passed) took 1502 s of wall time on 8 cores and
+147 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME); doc/ci_time.md
+gives the CPU time of each bench. The commits after 90561fa change only
+documents, the pictures that they show and the results generator.
 
 The Netlist column names the drawn cells whose extracted netlists the bench
-simulates in every position ("extracted gmcell, banks and bias" for the whole
-filter); every other block is its schematic. The model rows compare the
+simulates in every position; for the whole filter that is every block. The model rows compare the
 real-number model with that filter, logic_bench runs the RTL around the model, and logic_flow is the
 routed alrif_ctrl. doc/results.md gives every value, corner by corner, and both
 tables are generated from that run's `build/signoff/alrif/spec/values.csv` by
@@ -71,97 +70,119 @@ to the nearer limit, in the row's unit.
 
 | Row | Limit | Worst | Where | Margin | Status | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| function_typ | >= -0.5 <= 0.5 | -0.05851 dB | tt | 0.441 | met | extracted gmcell, banks and bias | CI, e064882 |
-| function_corners | >= -0.5 <= 0.5 | -0.1017 dB | ss_hot_lowres | 0.398 | met | extracted gmcell, banks and bias | CI, e064882 |
-| fc_trimmed | >= 1.84 <= 2.16 | 1.908 MHz | ss_hot | 0.0675 | met | extracted gmcell, banks and bias | CI, e064882 |
-| fc_untrimmed | reported | 1.591 to 2.475 MHz | ss_hot |  | reported | extracted gmcell, banks and bias | CI, e064882 |
-| dc_gain | >= -0.5 <= 0.5 | -0.09612 dB | ss_hot_lowres | 0.404 | met | extracted gmcell, banks and bias | CI, e064882 |
-| atten_10mhz | >= 45 | 69.65 dB | ss_hot_lowres | 24.6 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_1mhz | >= 40 | 65.43 dB | ss_cold | 25.4 | met | extracted gmcell, banks and bias | CI, e064882 |
-| thd_200k | <= -38 | -60.35 dBc | ss_cold | 22.3 | met | extracted gmcell, banks and bias | CI, e064882 |
-| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.02967 dB | tt, sigma of 30 samples | 0.27 | met | extracted gmcell, banks and bias | CI, e064882 |
-| power | <= 8 | 4.534 mW | tt | 3.47 | met | extracted gmcell, banks and bias | CI, e064882 |
-| noise | <= 300 | 156.8 uV | ss_hot | 143 | met (stretch) | extracted gmcell, banks and bias | CI, e064882 |
-| cmfb_stability | >= 45 | 79.55 deg | ss_hot_lowres | 34.5 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bias_startup | <= 20 | 4.179 us | ss_cold | 15.8 | met | extracted gmcell, banks and bias | CI, e064882 |
-| model_fc | <= 3 | 0.1697 % | ss_hot | 2.83 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| logic_bench | <= 0 | 0 | tt | 0 | met | model and RTL | CI, e064882 |
-| logic_reset | <= 0 | 0 | tt | 0 | met | model and RTL | CI, e064882 |
-| logic_setup | >= 0 | 11.99 ns | tt | 12 | met | routed layout | CI, e064882 |
-| logic_hold | >= 0 | 0.0812 ns | tt | 0.0812 | met | routed layout | CI, e064882 |
-| logic_route | <= 0 | 0 | tt | 0 | met | routed layout | CI, e064882 |
-| function_cm_range | >= -0.5 <= 0.5 | -0.1564 dB | ss_hot_lowres dcm=0.1 | 0.344 | met | extracted gmcell, banks and bias | CI, e064882 |
-| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.907 MHz | ss_hot dcm=0.1 | 0.0675 | met | extracted gmcell, banks and bias | CI, e064882 |
-| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.1444 dB | ss_hot_lowres dcm=0.1 | 0.356 | met | extracted gmcell, banks and bias | CI, e064882 |
-| trim_code | reported | 1 to 6 | ss_cold |  | reported | extracted gmcell, banks and bias | CI, e064882 |
-| trim_range_up | >= 1.24 | 1.318 | ff_cold | 0.0778 | met | extracted gmcell, banks and bias | CI, e064882 |
-| trim_range_down | <= 0.76 | 0.7579 | ff_cold | 0.00214 | met | extracted gmcell, banks and bias | CI, e064882 |
-| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.0131 | met | extracted gmcell, banks and bias | CI, e064882 |
-| buffer_headroom | >= 0.45 | 0.606 V | ss_hot_lowres | 0.156 | met | extracted gmcell, banks and bias | CI, e064882 |
-| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell and bias | CI, e064882 |
-| cell_current | >= 55 <= 170 | 67.79 uA | ss_cold | 12.8 | met | extracted gmcell and bias | CI, e064882 |
-| tail_headroom_cm_range | >= 0.2 | 0.21 V | ss_cold | 0.01 | met | extracted gmcell and bias | CI, e064882 |
-| gm_rout | >= 400 | 1730 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell and bias | CI, e064882 |
-| bank_code0 | >= 5.2 <= 6.8 | 6.588 pF | ss_hot | 0.212 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_code3 | >= 6.9 <= 9 | 8.754 pF | ss_hot | 0.246 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_code7 | >= 9.2 <= 12 | 11.64 pF | ss_hot | 0.36 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_step_down | >= 0.74 <= 0.77 | 0.7603 | ff_cold | 0.00968 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_step_up | >= 1.3 <= 1.35 | 1.32 | ff_cold | 0.02 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_q | >= 100 | 149.1 | ss_hot | 49.1 | met | extracted gmcell, banks and bias | CI, e064882 |
-| buffer_gain | >= -0.3 <= 0 | -0.03593 dB | ff_cold | 0.0359 | met | extracted bias | CI, e064882 |
-| buffer_bandwidth | >= 20 | 52.6 MHz | ss_hot | 32.6 | met | extracted bias | CI, e064882 |
-| buffer_headroom_peak | >= 0.45 | 0.5252 V | ss_hot_lowres | 0.0752 | met | extracted bias | CI, e064882 |
-| buffer_headroom_peak_mismatch | >= 0.45 | 0.5019 V | ss_hot_lowres sample 2 | 0.0519 | met | extracted bias | CI, e064882 |
-| start_clear | <= 0.3 | 0.03483 V | ff_cold | 0.265 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_mismatch | >= 40 | 57.16 dB | ss_cold sample 7 | 17.2 | met | extracted gmcell, banks and bias | CI, e064882 |
-| cm_gain_1mhz | <= -6 | -26.2 dB | ss_cold | 20.2 | met | extracted gmcell, banks and bias | CI, e064882 |
-| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell, banks and bias | CI, e064882 |
-| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | schematic | CI, e064882 |
-| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, e064882 |
-| levelup_delay | <= 20 | 10.36 ns | ss_hot | 9.64 | met | schematic | CI, e064882 |
-| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | schematic | CI, e064882 |
-| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | schematic | CI, e064882 |
-| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, e064882 |
-| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | schematic | CI, e064882 |
-| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, e064882 |
-| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | schematic | CI, e064882 |
-| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | schematic | CI, e064882 |
-| fc_trim_boundary | >= 1.84 <= 2.16 | 1.863 MHz | ss_hot cscale=1.026 | 0.0232 | met | extracted gmcell, banks and bias | CI, e064882 |
-| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.026 | 0 | met | extracted gmcell, banks and bias | CI, e064882 |
-| tail_headroom | >= 0.3 | 0.3284 V | ss_cold | 0.0284 | met | extracted gmcell, banks and bias | CI, e064882 |
-| tail_headroom_mismatch | >= 0.3 | 0.306 V | ss_cold sample 7 | 0.00603 | met | extracted gmcell, banks and bias | CI, e064882 |
-| buffer_headroom_mismatch | >= 0.45 | 0.5947 V | ss_hot_lowres sample 1 | 0.145 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_signal_path | >= -1 <= 1 | -0.152 dB | ss_hot | 0.848 | met | extracted gmcell, banks and bias | CI, e064882 |
-| noise_signal_path | >= -1 <= 1 | -0.152 dB | ss_hot | 0.848 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bias_ok_rise_vdd | <= 3 | 0.8365 V | ss_cold | 2.16 | met | extracted bias | CI, e064882 |
-| bias_ok_fall_vdd | <= 3 | 0.6634 V | ff_cold | 2.34 | met | extracted bias | CI, e064882 |
-| model_fc_code0 | <= 3 | 0.1727 % | ss_hot | 2.83 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| model_fc_code7 | <= 3 | 0.1416 % | ss_hot | 2.86 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| model_fc_range1 | <= 3 | 0.5165 % | ss_hot_lowres | 2.48 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| model_dc_gain | >= -0.5 <= 0.5 | -0.09614 dB | ss_hot_lowres | 0.404 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| model_dc_gain_match | <= 0.1 | 0.003055 dB | ss_cold | 0.0969 | met | model and extracted gmcell, banks and bias | CI, e064882 |
-| fc_range1 | >= 0.92 <= 1.08 | 0.9491 MHz | ss_hot | 0.0291 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_ratio | >= 1.97 <= 2.03 | 2.01 | ss_hot | 0.0203 | met | extracted gmcell, banks and bias | CI, e064882 |
-| dc_gain_range1 | >= -0.5 <= 0.5 | -0.09612 dB | ss_hot_lowres | 0.404 | met | extracted gmcell, banks and bias | CI, e064882 |
-| atten_5mhz_range1 | >= 45 | 69.57 dB | ss_hot_lowres | 24.6 | met | extracted gmcell, banks and bias | CI, e064882 |
-| fc_trim_boundary_range1 | >= 0.92 <= 1.08 | 0.9262 MHz | ss_hot cscale=1.026 | 0.00625 | met | extracted gmcell, banks and bias | CI, e064882 |
-| gain_sigma_500k_range1 | <= 0.3 (sigma of 10) | 0.03205 dB | tt, sigma of 10 samples | 0.268 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_range1 | >= 40 | 74.75 dB | ff_cold range=1 | 34.7 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_range1_mismatch | >= 40 | 61.26 dB | ss_cold range=1 sample 4 | 21.3 | met | extracted gmcell, banks and bias | CI, e064882 |
-| psrr_signal_path_range1 | >= -1 <= 1 | -0.1599 dB | ss_hot range=1 | 0.84 | met | extracted gmcell, banks and bias | CI, e064882 |
-| thd_range1 | <= -38 | -60.33 dBc | ss_cold range=1 | 22.3 | met | extracted gmcell, banks and bias | CI, e064882 |
-| power_range1 | reported | 4.534 to 4.534 mW | tt range=1 |  | reported | extracted gmcell, banks and bias | CI, e064882 |
-| bank_range_ratio_code0 | >= 1.98 <= 2.02 | 1.991 | ss_hot_lowres | 0.0114 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_range_ratio_code3 | >= 1.98 <= 2.02 | 1.998 | ss_hot_lowres | 0.018 | met | extracted gmcell, banks and bias | CI, e064882 |
-| bank_range_ratio_code7 | >= 1.98 <= 2.02 | 2.004 | ff_cold | 0.0162 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_gain_up | >= -0.5 <= 0.5 | -0.1008 dB | ss_hot_lowres | 0.399 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_gain_down | >= -0.5 <= 0.5 | -0.0998 dB | ss_hot_lowres | 0.4 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_settle_up | <= 10 | 1.198 us | ss_hot | 8.8 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_settle_down | <= 10 | 0.6495 us | ss_hot | 9.35 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_cm_excursion_up | <= 150 | 86.96 mV | ss_hot_lowres | 63 | met | extracted gmcell, banks and bias | CI, e064882 |
-| range_cm_excursion_down | <= 150 | 92.41 mV | ff_cold | 57.6 | met | extracted gmcell, banks and bias | CI, e064882 |
-| noise_range1 | <= 300 | 100.8 uV | tt range=1 | 199 | met (stretch) | extracted gmcell, banks and bias | CI, e064882 |
-| noise_signal_path_range1 | >= -1 <= 1 | -0.07903 dB | tt range=1 | 0.921 | met | extracted gmcell, banks and bias | CI, e064882 |
+| function_typ | >= -0.5 <= 0.5 | -0.1612 dB | tt | 0.339 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| function_corners | >= -0.5 <= 0.5 | -0.2145 dB | ss_hot_lowres | 0.285 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_trimmed | >= 1.84 <= 2.16 | 1.908 MHz | ss_hot | 0.0675 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_untrimmed | reported | 1.591 to 2.475 MHz | ss_hot |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| dc_gain | >= -0.5 <= 0.5 | -0.2049 dB | ss_hot_lowres | 0.295 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| atten_10mhz | >= 45 | 69.51 dB | ss_hot_lowres | 24.5 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_1mhz | >= 40 | 65.89 dB | ss_cold | 25.9 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| thd_200k | <= -38 | -60.36 dBc | ss_cold | 22.4 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| gain_sigma_1mhz | <= 0.3 (sigma of 30) | 0.01855 dB | tt, sigma of 30 samples | 0.281 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| power | <= 8 | 5.056 mW | tt | 2.94 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| noise | <= 300 | 160.7 uV | ss_hot | 139 | met (stretch) | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| cmfb_stability | >= 45 | 79.59 deg | ss_hot_lowres | 34.6 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| bias_startup | <= 20 | 3.923 us | ss_cold | 16.1 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| model_fc | <= 3 | 0.1844 % | ss_hot | 2.82 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| logic_bench | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 90561fa |
+| logic_reset | <= 0 | 0 | tt | 0 | met | model and RTL | CI, 90561fa |
+| logic_setup | >= 0 | 12 ns | tt | 12 | met | routed layout | CI, 90561fa |
+| logic_hold | >= 0 | 0.0807 ns | tt | 0.0807 | met | routed layout | CI, 90561fa |
+| logic_route | <= 0 | 0 | tt | 0 | met | routed layout | CI, 90561fa |
+| function_cm_range | >= -0.5 <= 0.5 | -0.2635 dB | ss_hot_lowres dcm=0.1 | 0.236 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_trimmed_cm_range | >= 1.84 <= 2.16 | 1.907 MHz | ss_hot dcm=0.1 | 0.0675 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| dc_gain_cm_range | >= -0.5 <= 0.5 | -0.2532 dB | ss_hot_lowres dcm=0.1 | 0.247 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| trim_code | reported | 1 to 6 | ss_cold |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| trim_range_up | >= 1.24 | 1.318 | ff_cold | 0.0778 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| trim_range_down | <= 0.76 | 0.7578 | ff_cold | 0.00216 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| vcm | >= 1.1 <= 1.6 | 1.587 V | ss_hot_lowres | 0.0131 | met | extracted gmcell, banks, bias, buffer, leveldown and levelup | CI, 90561fa |
+| buffer_headroom | >= 0.45 | 0.6076 V | ss_hot_lowres | 0.158 | met | extracted gmcell, banks, bias, buffer, leveldown and levelup | CI, 90561fa |
+| buffer_sink_headroom | >= 0.2 | 0.461 V | ss_cold | 0.261 | met | extracted gmcell, banks, bias, buffer, leveldown and levelup | CI, 90561fa |
+| gm_range | >= 42 <= 60 | 44.11 uS | ss_hot | 2.11 | met | extracted gmcell and bias | CI, 90561fa |
+| cell_current | >= 55 <= 170 | 67.79 uA | ss_cold | 12.8 | met | extracted gmcell and bias | CI, 90561fa |
+| tail_headroom_cm_range | >= 0.2 | 0.21 V | ss_cold | 0.01 | met | extracted gmcell and bias | CI, 90561fa |
+| gm_rout | >= 400 | 1730 | ss_hot_lowres | 1.33e+03 | met | extracted gmcell and bias | CI, 90561fa |
+| bank_code0 | >= 5.2 <= 6.8 | 6.588 pF | ss_hot | 0.212 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_code3 | >= 6.9 <= 9 | 8.754 pF | ss_hot | 0.246 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_code7 | >= 9.2 <= 12 | 11.64 pF | ss_hot | 0.36 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_step_down | >= 0.74 <= 0.77 | 0.7604 | ff_cold | 0.00964 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_step_up | >= 1.3 <= 1.35 | 1.32 | ss_hot_lowres | 0.02 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_q | >= 100 | 149.1 | ss_hot | 49.1 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| buffer_gain | >= -0.3 <= 0 | -0.1746 dB | ss_hot_lowres | 0.125 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_bandwidth | >= 20 | 101.7 MHz | ss_hot | 81.7 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_headroom_peak | >= 0.45 | 0.5268 V | ss_hot_lowres | 0.0768 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_headroom_peak_mismatch | >= 0.45 | 0.5216 V | ss_hot_lowres sample 4 | 0.0716 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_sink_headroom_peak | >= 0.2 | 0.3639 V | ss_cold | 0.164 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_sink_headroom_peak_mismatch | >= 0.2 | 0.3383 V | ss_cold sample 3 | 0.138 | met | extracted bias and buffer | CI, 90561fa |
+| buffer_follower_headroom_peak | >= 0.45 | 1.211 V | ff_cold | 0.761 | met | extracted bias and buffer | CI, 90561fa |
+| output_cm | reported | 1.284 to 1.596 V | ff_cold |  | reported | extracted bias and buffer | CI, 90561fa |
+| start_clear | <= 0.3 | 0.03483 V | ff_cold | 0.265 | met | extracted gmcell, banks, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_mismatch | >= 40 | 59.73 dB | ss_cold sample 5 | 19.7 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| cm_gain_1mhz | <= -6 | -27.6 dB | ss_cold | 21.6 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| rppd_noise | >= 0.9 <= 1.1 | 1 | tt | 0.1 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| levelup_high | >= 2.7 | 3 V | ss_cold | 0.3 | met | extracted leveldown and levelup | CI, 90561fa |
+| levelup_low | <= 0.3 | 0 V | tt | 0.3 | met | extracted leveldown and levelup | CI, 90561fa |
+| levelup_delay | <= 20 | 11.15 ns | ss_hot | 8.85 | met | extracted leveldown and levelup | CI, 90561fa |
+| levelup_off | <= 0.3 | 0 V | tt | 0.3 | met | extracted leveldown and levelup | CI, 90561fa |
+| leveldown_high | >= 0.972 | 1.08 V | ss_cold | 0.108 | met | extracted leveldown and levelup | CI, 90561fa |
+| leveldown_low | <= 0.108 | 0 V | tt | 0.108 | met | extracted leveldown and levelup | CI, 90561fa |
+| leveldown_off | <= 0.108 | 0 V | tt | 0.108 | met | extracted leveldown and levelup | CI, 90561fa |
+| levelup_high_vdd_max | >= 3.24 | 3.6 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | extracted leveldown and levelup | CI, 90561fa |
+| levelup_low_vdd_max | <= 0.36 | 0 V | ss_cold vdd=3.6 vddd=1.08 | 0.36 | met | extracted leveldown and levelup | CI, 90561fa |
+| leveldown_high_vdd_max | >= 0.972 | 1.08 V | ss_cold vdd=3.6 vddd=1.08 | 0.108 | met | extracted leveldown and levelup | CI, 90561fa |
+| fc_trim_boundary | >= 1.84 <= 2.16 | 1.863 MHz | ss_hot cscale=1.026 | 0.0232 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_trim_boundary_code | >= 1 <= 1 | 1 | ss_hot cscale=1.026 | 0 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| tail_headroom | >= 0.3 | 0.3284 V | ss_cold | 0.0284 | met | extracted gmcell, banks, bias, buffer, leveldown and levelup | CI, 90561fa |
+| tail_headroom_mismatch | >= 0.3 | 0.3153 V | ss_cold sample 2 | 0.0153 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| buffer_headroom_mismatch | >= 0.45 | 0.5974 V | ss_hot_lowres sample 9 | 0.147 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_signal_path | >= -1 <= 1 | -0.2556 dB | ss_hot signal=1 | 0.744 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| noise_signal_path | >= -1 <= 1 | -0.2559 dB | ss_hot | 0.744 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| bias_ok_rise_vdd | <= 3 | 0.8362 V | ss_cold | 2.16 | met | extracted bias, leveldown and levelup | CI, 90561fa |
+| bias_ok_fall_vdd | <= 3 | 0.6635 V | ff_cold | 2.34 | met | extracted bias, leveldown and levelup | CI, 90561fa |
+| model_fc_code0 | <= 3 | 0.1969 % | ss_hot | 2.8 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| model_fc_code7 | <= 3 | 0.1514 % | ss_hot | 2.85 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| model_fc_range1 | <= 3 | 0.5292 % | ss_hot_lowres | 2.47 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| model_dc_gain | >= -0.5 <= 0.5 | -0.2048 dB | ss_hot_lowres | 0.295 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| model_dc_gain_match | <= 0.1 | 0.001414 dB | ss_cold | 0.0986 | met | model and extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_range1 | >= 0.92 <= 1.08 | 0.9491 MHz | ss_hot | 0.0291 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_ratio | >= 1.97 <= 2.03 | 2.01 | ss_hot | 0.0202 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| dc_gain_range1 | >= -0.5 <= 0.5 | -0.2049 dB | ss_hot_lowres | 0.295 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| atten_5mhz_range1 | >= 45 | 69.53 dB | ss_hot_lowres | 24.5 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| fc_trim_boundary_range1 | >= 0.92 <= 1.08 | 0.9262 MHz | ss_hot cscale=1.026 | 0.00621 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| gain_sigma_500k_range1 | <= 0.3 (sigma of 10) | 0.02442 dB | tt, sigma of 10 samples | 0.276 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_range1 | >= 40 | 74.72 dB | ff_cold range=1 | 34.7 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_range1_mismatch | >= 40 | 59.55 dB | ss_cold range=1 sample 9 | 19.5 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| psrr_signal_path_range1 | >= -1 <= 1 | -0.2643 dB | ss_hot range=1 signal=1 | 0.736 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| thd_range1 | <= -38 | -60.33 dBc | ss_cold range=1 | 22.3 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| power_range1 | reported | 5.056 to 5.056 mW | tt range=1 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| bank_range_ratio_code0 | >= 1.98 <= 2.02 | 1.991 | ss_hot_lowres | 0.0114 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_range_ratio_code3 | >= 1.98 <= 2.02 | 1.998 | ss_hot_lowres | 0.018 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| bank_range_ratio_code7 | >= 1.98 <= 2.02 | 2.004 | ff_cold | 0.0162 | met | extracted gmcell, banks, andgate, bias and levelup | CI, 90561fa |
+| range_gain_up | >= -0.5 <= 0.5 | -0.2096 dB | ss_hot_lowres | 0.29 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_gain_down | >= -0.5 <= 0.5 | -0.2086 dB | ss_hot_lowres | 0.291 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_settle_up | <= 10 | 1.203 us | ss_hot | 8.8 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_settle_down | <= 10 | 0.6685 us | ss_hot | 9.33 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_cm_excursion_up | <= 150 | 91.07 mV | ss_hot_lowres | 58.9 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| range_cm_excursion_down | <= 150 | 105.1 mV | ff_cold | 44.9 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| noise_range1 | <= 300 | 103.7 uV | tt range=1 | 196 | met (stretch) | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| noise_signal_path_range1 | >= -1 <= 1 | -0.1846 dB | tt range=1 | 0.815 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vss_tt | <= 0.5 | 0.01673 LSB | tt code=0 | 0.483 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vdd_tt | <= 0.5 | 0.03686 LSB | tt code=0 | 0.463 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_n5_excursion_tt | reported | 8.188 to 14.88 mV | tt code=3 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_tail_headroom_tt | >= 0.15 | 0.3694 V | tt code=0 | 0.219 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vss_slow | <= 0.5 | 0.01946 LSB | ss_hot code=0 | 0.481 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vdd_slow | <= 0.5 | 0.04233 LSB | ss_cold code=0 | 0.458 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_n5_excursion_slow | reported | 9.269 to 15.99 mV | ss_cold code=1 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_tail_headroom_slow | >= 0.15 | 0.2983 V | ss_cold code=0 | 0.148 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vss_ff_cold | <= 0.5 | 0.01434 LSB | ff_cold code=0 | 0.486 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vdd_ff_cold | <= 0.5 | 0.01877 LSB | ff_cold code=0 | 0.481 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_n5_excursion_ff_cold | reported | 5.739 to 16.09 mV | ff_cold code=6 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_tail_headroom_ff_cold | >= 0.15 | 0.3358 V | ff_cold code=0 | 0.186 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vss_ss_hot_lowres | <= 0.5 | 0.01638 LSB | ss_hot_lowres code=0 | 0.484 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_error_vdd_ss_hot_lowres | <= 0.5 | 0.01331 LSB | ss_hot_lowres code=0 | 0.487 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_n5_excursion_ss_hot_lowres | reported | 7.346 to 17.85 mV | ss_hot_lowres code=5 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_tail_headroom_ss_hot_lowres | >= 0.15 | 0.5045 V | ss_hot_lowres code=0 | 0.354 | met | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
+| sampler_power | reported | 5.207 to 5.207 mW | tt code=3 |  | reported | extracted gmcell, banks, andgate, bias, buffer, leveldown and levelup | CI, 90561fa |
 
 ## Drawn cells
 

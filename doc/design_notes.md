@@ -478,6 +478,8 @@ Failures met while the first circuit was brought up, with their cause and fix.
 ## CI time with the sampler rows
 
 The run of e064882 took 181 CPU-minutes, and the sampler rows add about 15.
+With the changes below the clean-clone run of 90561fa took 147, with the
+sampler rows and every block drawn (doc/ci_time.md).
 Most of a whole-filter AC run is its operating point (about 5 s of dynamic
 gmin stepping at tt), and most of a transient run is its forced step limit.
 

@@ -23,10 +23,10 @@ of them fails CI. Each was found by running the case here.
   rppd strings (about 10.5 fF each to vss) is not on sp, ma, mb or sn in the
   extracted netlist that the filter simulates.
 
-- signoff marks every figure "on the schematic" in its messages and in
-  values.csv while any block stays schematic, although the run's cells show the
-  extracted gmcell. doc/results_table.py names the extracted gmcell from what
-  each bench simulates instead.
+- Until every block was drawn, signoff marked every figure "on the schematic"
+  in its messages and in values.csv while any block stayed schematic, although
+  the run's cells showed the extracted gmcell. doc/results_table.py names the
+  extracted blocks from what each bench simulates instead.
 - `signoff sim CONFIG BENCH --corner C` runs every row of the bench at C,
   including rows meant for another corner, so `make mismatch` reads its own rows
   only. At ff_cold the row fc_trim_boundary_code (meant for ss_hot) reads code 6
