@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from ac_trim import FALLBACK_OPERATING_POINT, SHUNT
 from model_params import FAILURE, FIGURE, compose
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,10 +25,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # A deck that solves several operating points in one run (noise) puts gmin
 # stepping first (--gmin-first): its pseudo-transient failed at ff_cold once
 # for each analysis, 6.5 minutes in all.
-FALLBACK = "optran 0 0 0 100n 10u 0"
 OPTRAN = re.compile(r"^(\s*)optran\s[^\n]*$", re.MULTILINE | re.IGNORECASE)
 INCLUDE = re.compile(r"^(\.include\s+)(\S+)", re.MULTILINE | re.IGNORECASE)
-SHUNT = re.compile(r"\brshunt=\S+", re.IGNORECASE)
 PARAM = re.compile(r"^\.param\s.*$", re.MULTILINE | re.IGNORECASE)
 SETTING = re.compile(r"\b([a-z_]\w*)\s*=\s*([^\s{}]+|\{[^}]*\})", re.IGNORECASE)
 
@@ -103,7 +102,7 @@ def main(argv=None):
     text = compose(header, netlist, body)
 
     attempts = [
-        ("run_transient", OPTRAN.sub(lambda match: match.group(1) + FALLBACK, text)),
+        ("run_transient", OPTRAN.sub(lambda match: match.group(1) + FALLBACK_OPERATING_POINT, text)),
         ("run_gmin", text),
         ("run_shunt", SHUNT.sub("rshunt=1e12", text)),
     ]

@@ -105,9 +105,9 @@ class Finger:
 
 
 # MERGE
-# A dummy has all four terminals on one supply net, carries no current and
-# adds no capacitance between nets, so it is left out of the simulated netlist,
-# where it would only cost model evaluations.
+# A dummy has all four terminals on one net (vdd or vss in the drawn cells),
+# carries no current and adds no capacitance between nets, so it is left out of
+# the simulated netlist, where it would only cost model evaluations.
 def merge(lines, source="netlist"):
     entries = []
     groups = {}
