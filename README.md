@@ -56,8 +56,12 @@ levelup, leveldown, andgate and the isonmos test cell) with drc, lvs, pex, its
 row and, where it has one, its planted fault. signoff/pending is empty. The
 whole of .ci/run (521 tests passed) took 1502 s of wall time on 8 cores and
 147 CPU-minutes of user time (`/usr/bin/time -v`, empty HOME); doc/ci_time.md
-gives the CPU time of each bench. The commits after 90561fa change only
-documents, the pictures that they show and the results generator.
+gives the CPU time of each bench. The commits after 90561fa change documents,
+the pictures that they show and the results generator, and 0ad4fd0 makes
+benches/run_deck.py take its fallback settings from the trim search instead of
+repeating them. A second clean-clone run of 0ad4fd0 (empty HOME) also ended
+`SIGNOFF PASS` for every configuration, with all 541 values of values.csv the
+same as 90561fa's (1563 s wall, 152 CPU-minutes).
 
 The Netlist column names the drawn cells whose extracted netlists the bench
 simulates in every position; for the whole filter that is every block. The model rows compare the
