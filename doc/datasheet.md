@@ -144,8 +144,8 @@ devices beside the shifters give range AND each trim bit. Each gate breaks
 before it makes: its switch output rises only once its clamp output has
 fallen below the NMOS threshold, and its clamp output only once the switch
 output has, each sensed on the driven line after its driver (about 2 ns of
-dead time at tt). With VDDD absent every range switch is off, as every trim
-switch is.
+dead time at tt). With VDDD absent from power-up every range switch is off,
+as every trim switch is.
 
 ![Response at both ranges at every corner](plots/response_ranges.png)
 
@@ -306,10 +306,13 @@ start-up time given above (bias_startup, and settle_us of the start-up bench).
 
 bias_ok says that the constant-gm bias runs. It does so far below the filter's
 supply range, so bias_ok is no supply monitor. en_req must be held low by the
-chip's supply supervisor until VDD is within 3.0 to 3.6 V. The supply-ramp
-bench ramps VDD from 0 V over 1 ms with en high, dips it to 2.5 V and back, and
-ramps it down over 1 ms. bias_ok stays high through the dip to 2.5 V at every
-corner.
+chip's supply supervisor until VDD is within 3.0 to 3.6 V. A loss of VDDD while
+the filter runs does not reset the level shifters when the pins' drivers lose
+their supply with it, so en, the code and the range stay as they were and the
+filter keeps running. The filter must be turned off by en before VDDD is
+removed. The supply-ramp bench ramps VDD from 0 V over 1 ms with en high, dips
+it to 2.5 V and back, and ramps it down over 1 ms. bias_ok stays high through
+the dip to 2.5 V at every corner.
 
 The VDD at which bias_ok rises and falls, generated with
 `--corners bias_ok_rise_vdd,bias_ok_fall_vdd` from the same run:

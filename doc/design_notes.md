@@ -529,8 +529,9 @@ gmin stepping at tt), and most of a transient run is its forced step limit.
 - vcm reaches 1.59 V at ss_hot_lowres against the 1.6 V row.
 - The output common mode of a cell sits up to 27 mV above vcm (ss_cold). This is
   the static error of the proportional CMFB.
-- levelup holds its output low without VDDD through a divider of six PMOS diodes,
-  which draws picoamps at ss_cold and about 12 nA at ff, 125 C and 3.6 V.
+- levelup holds its output low without VDDD, with its input at 0 V, through a
+  divider of six PMOS diodes, which draws picoamps at ss_cold and about 12 nA
+  at ff, 125 C and 3.6 V.
 - The drawn levelup resets its output low within 22 ns of VDDD reaching zero
   at ss_cold, but 1 fF more from in to reset_bias in a test deck stopped it
   again (Drawn level shifters). A capacitor on reset_bias is the next thing to
