@@ -61,7 +61,11 @@ the pictures that they show and the results generator, and 0ad4fd0 makes
 benches/run_deck.py take its fallback settings from the trim search instead of
 repeating them. A second clean-clone run of 0ad4fd0 (empty HOME) also ended
 `SIGNOFF PASS` for every configuration, with all 541 values of values.csv the
-same as 90561fa's (1563 s wall, 152 CPU-minutes).
+same as 90561fa's (1563 s wall, 152 CPU-minutes). aeb3808 changes only the
+datasheet, design notes and the about text of one row (levelup_off); its
+clean-clone run (empty HOME) ended `SIGNOFF PASS` for every configuration, 521
+tests passed, and every line of doc/results.md came out the same (1410 s wall,
+138 CPU-minutes).
 
 The Netlist column names the drawn cells whose extracted netlists the bench
 simulates in every position; for the whole filter that is every block. The model rows compare the
