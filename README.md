@@ -64,8 +64,8 @@ repeating them. A second clean-clone run of 0ad4fd0 (empty HOME) also ended
 same as 90561fa's (1563 s wall, 152 CPU-minutes). aeb3808 changes only the
 datasheet, design notes and the about text of one row (levelup_off); its
 clean-clone run (empty HOME) ended `SIGNOFF PASS` for every configuration, 521
-tests passed, and every line of doc/results.md came out the same (1410 s wall,
-138 CPU-minutes).
+tests passed, and every table row of doc/results.md came out the same (1410 s
+wall, 138 CPU-minutes).
 
 The Netlist column names the drawn cells whose extracted netlists the bench
 simulates in every position; for the whole filter that is every block. The model rows compare the
